@@ -1,0 +1,30 @@
+# alktankclock
+
+CONFIG := signoff/alktankclock.toml
+PYTHON ?= python3
+
+.PHONY: all lock test pytest signoff rtl clean
+
+all: lock
+
+# Typical-corner lock of the whole loop on transistors
+lock: rtl
+	signoff sim $(CONFIG) loop --corner tt
+
+# Lock detector for the co-simulation
+rtl: build/rtl/lock_detector.vvp
+
+build/rtl/lock_detector.vvp: rtl/lock_detector.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

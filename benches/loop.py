@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+"""Closed-loop bench"""
+
+import argparse
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pll import ngspice, waveform  # noqa: E402
+
+REFERENCE_HZ = 125e6
+PERIOD = 1 / REFERENCE_HZ
+DIVIDER = 32
+TARGET_HZ = REFERENCE_HZ * DIVIDER
+VMID = 0.85
+VOLTAGE_TOLERANCE = 0.010
+PHASE_STEP = 1e-9
+STEP = 5e-12
+TRIAL_STOP = 12e-9
+PRESET_STOP = 40e-9
+SET_AMPLITUDE = 0.8
+GATES = ("xpll.xvco.xvaractor.gate_p", "xpll.xvco.xvaractor.gate_n")
+
+# Cut points of the development runs: everything from this block on is behavioural
+CUTS = ("vco", "div2", "buffer", "div16")
+REMOVED = {
+    "vco": ("xvco", "xdiv2", "xbuf_out", "xbuf_fb", "xdiv16"),
+    "div2": ("xdiv2", "xbuf_out", "xbuf_fb", "xdiv16"),
+    "buffer": ("xbuf_fb", "xdiv16"),
+    "div16": ("xdiv16",),
+}
+
+
+def behavioural(cut, vdd, f_free, kvco, v_free):
+    """Stand-ins for the development runs only; none of this is signed off."""
+    if cut == "vco":
+        # Phase-integrating oscillator with a linear gain, divided in the same expression
+        return ("* behavioural oscillator and dividers\n"
+                f"bexcess 0 excess i = {kvco:g}*(v(xpll.vtune)-{v_free:g})\n"
+                "cexcess excess 0 1\n"
+                f"boutp xpll.outp 0 v = 0.65 + 0.4*sin(2*pi*({f_free:g}*time + v(excess)))\n"
+                f"boutn xpll.outn 0 v = 0.65 - 0.4*sin(2*pi*({f_free:g}*time + v(excess)))\n"
+                f"bfdiv fdiv 0 v = {vdd / 2:g}*(1 + tanh(6*sin(2*pi*({f_free:g}*time + v(excess))/{DIVIDER})))\n"
+                "bct xpll.ct 0 v = 0.65\n"
+                "xc3 xpll.vtune 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n")
+
+    # Toggle flip-flops counting the first transistor stage's output
+    source, stages = {"div2": ("v(xpll.outp)-v(xpll.outn)", 5), "buffer": ("v(xpll.q_p)-v(xpll.q_n)", 4),
+                      "div16": (f"v(xpll.fb_clk)-{vdd / 2:g}", 4)}[cut]
+    lines = ["* behavioural dividers",
+             f"bdiv_in div_in 0 v = {source}",
+             "adiv_in [div_in] [div_0] div_in_bridge",
+             "aone one div_one", "azero zero div_zero",
+             ".model div_in_bridge adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1e-12 fall_delay=1e-12)",
+             ".model div_one d_pullup(load=1e-15)", ".model div_zero d_pulldown(load=1e-15)",
+             ".model div_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)",
+             f".model div_out_bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50e-12 t_fall=50e-12)"]
+    lines += [f"adiv{k} one div_{k} zero zero div_{k + 1} div_{k + 1}b div_toggle" for k in range(stages)]
+    lines.append(f"adiv_out [div_{stages}] [fdiv] div_out_bridge")
+    return "\n".join(lines) + "\n"
+
+
+def top_netlist(cut, vdd, f_free=TARGET_HZ, kvco=500e6, v_free=VMID):
+    """pll.sp as drawn, less the instances that a development run replaces."""
+    text = (ROOT / "spice" / "pll.sp").read_text()
+    if cut is None:
+        return text, ""
+    for instance in REMOVED[cut]:
+        text, count = re.subn(rf"(?im)^{instance}\s.*(\n\+.*)*\n", "", text)
+        if count != 1:
+            raise ngspice.SimulationError(f"pll.sp has no single instance {instance}")
+    return text, behavioural(cut, vdd, f_free, kvco, v_free)
+
+
+def transistors(text, top="pll"):
+    """MOSFETs in the flattened subcircuit top, counted from the netlist texts."""
+    bodies, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0].lower() == "x":
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            bodies[current].append(model)
+
+    def count(name, depth=0):
+        if depth > 20:
+            raise ngspice.SimulationError("subcircuits nest too deep")
+        total = 0
+        for model in bodies.get(name, []):
+            if re.match(r"sky130_fd_pr__[np]fet", model):
+                total += 1
+            elif model in bodies:
+                total += count(model, depth + 1)
+        return total
+
+    return count(top)
+
+
+class Deck:
+    """The loop's deck at one corner, with the settings that the trial runs vary."""
+
+    def __init__(self, corner, cut, logic):
+        self.corner, self.cut, self.logic = corner, cut, logic
+        self.top, self.stand_ins = top_netlist(cut, corner["vdd"])
+        self.includes = [corner["header"], corner["netlist"], ROOT / "spice" / "vco.sp"]
+        self.gate_rest = None
+        self.gate_preset = None
+
+    def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop):
+        vdd = self.corner["vdd"]
+        code = {f"band{k}": (band >> k) & 1 for k in range(4)} | {f"gm_en{k}": (gm_code >> k) & 1 for k in range(4)}
+        code |= {"icp_code1": 1, "icp_code0": 0}
+        ties = "\n".join(f"v{name} {name} 0 {vdd * level:g}" for name, level in code.items())
+        enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd:g})" if enable_at < stop else "0"
+
+        # One extra reference pulse in the low half of the cycle before the pump starts. It leaves the
+        # PFD idle or in its up state, whichever state it powered up in, so that each reference edge is
+        # then paired with the fdiv edge after it and not with the one before.
+        extra_at = enable_at - PERIOD + 1e-9
+        extra = f"pulse(0 {vdd:g} {extra_at:.6e} 50p 50p 700p 1)" if 0 < extra_at < stop else "0"
+        lines = [
+            self.top,
+            self.stand_ins,
+            "* supplies",
+            f"vvdd vdd 0 {vdd:g}",
+            f"vvcore vcore 0 {self.corner['vcore']:g}",
+            "* reference clock through its source resistance",
+            f"vref ref_clock 0 pulse(0 {vdd:g} {ref_delay:.6e} 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})",
+            f"vref_extra ref_src ref_clock {extra}",
+            "rref ref_src ref_in 50",
+            "* codes and controls",
+            ties,
+            "vclamp clamp 0 0",
+            "vsel_check sel_check 0 0",
+            "vcmp_clk cmp_clk 0 0",
+            f"vcp_enable cp_enable 0 {enable}",
+            "vamp_enable amp_enable 0 0",
+            "* output clock loads",
+            "cload_p clk_out_p 0 100f",
+            "cload_n clk_out_n 0 100f",
+            "xpll ref_in fdiv clk_out_p clk_out_n wide wide_clear cp_enable clamp amp_enable sel_check cmp_clk cmp_out",
+            "+ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vcore vdd 0 pll",
+            "* start-up kick standing in for noise",
+            "ikick xpll.outn xpll.outp pulse(0 1m 10p 10p 10p 100p 1)",
+            f".ic v(xpll.vctrl)={vtune:.4f} v(xpll.vtune)={vtune:.4f} v(xpll.xfilter.zero)={vtune:.4f}",
+            "" if self.gate_preset is None else " ".join([".ic"] + [f"v({node})={self.gate_preset:.4f}" for node in GATES]),
+            self.logic(enable_at) if self.logic else "",
+            ".options method=trap rshunt=1e15 reltol=1e-4",
+        ]
+        return "\n".join(lines)
+
+    def simulate(self, name, vectors, stop, **settings):
+        body = self.body(stop=stop, **settings)
+        analysis = f"tran {STEP:g} {stop:g} 0 {STEP:g}"
+        return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes)
+
+
+def trial(deck, name, band, gm_code, vtune):
+    """Oscillator frequency and amplitude with the pump off and the filter held at vtune.
+
+    Each trial also moves the varactor gates' preset, so that the gates' mean level stays at
+    its rest value once the tank swings: the swing would otherwise shift it and the bias
+    resistors would pull it back over about 100 ns, moving the frequency by tens of MHz.
+    """
+    vectors = ["v(xpll.outp)", "v(xpll.outn)"] + [f"v({node})" for node in GATES]
+    data, _ = deck.simulate(name, vectors, TRIAL_STOP, band=band, gm_code=gm_code, vtune=vtune,
+                            ref_delay=1e-9, enable_at=1.0)
+    time_, differential = data["time"], data["v(xpll.outp)"] - data["v(xpll.outn)"]
+    frequency = waveform.frequency(time_, differential, 0.0, start=TRIAL_STOP / 2)
+    window = time_ >= TRIAL_STOP / 2
+    amplitude = 0.5 * (differential[window].max() - differential[window].min())
+    gate = np.mean([data[f"v({node})"] for node in GATES], axis=0)
+    if deck.gate_rest is None:
+        deck.gate_rest = float(gate[0])
+    shift = waveform.average(time_, gate, TRIAL_STOP / 2, TRIAL_STOP) - deck.gate_rest
+    deck.gate_preset = (deck.gate_rest if deck.gate_preset is None else deck.gate_preset) - shift
+    print(f"  band {band:2d} gm {gm_code:2d} vtune {vtune:.4f} V: {frequency / 1e9:.4f} GHz, {amplitude * 1e3:.0f} mV peak, "
+          f"gate shift {shift * 1e3:+.0f} mV", flush=True)
+    return frequency, amplitude
+
+
+def presets(deck):
+    """Gm code, band and lock voltage as the calibration would leave them."""
+    if deck.cut == "vco":
+        return 0b1111, 8, VMID
+    band = 8
+    for gm_code in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111):
+        frequency, amplitude = trial(deck, f"trial_gm{gm_code}", band, gm_code, VMID)
+        if amplitude >= SET_AMPLITUDE:
+            break
+    else:
+        raise ngspice.SimulationError(f"amplitude {amplitude * 1e3:.0f} mV stays under {SET_AMPLITUDE * 1e3:.0f} mV with every cell on")
+
+    # Walk the bands toward 4.0 GHz at vmid; a higher code adds capacitance
+    tried = {band: frequency}
+    while True:
+        step = 1 if tried[band] > TARGET_HZ else -1
+        if not 0 <= band + step <= 15 or band + step in tried:
+            break
+        band += step
+        tried[band], _ = trial(deck, f"trial_band{band}", band, gm_code, VMID)
+        if (tried[band] > TARGET_HZ) != (tried[band - step] > TARGET_HZ):
+            break
+    band = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
+
+    # Secant search for the lock voltage
+    points = [(VMID, tried[band])]
+    vtune = VMID + (0.05 if tried[band] < TARGET_HZ else -0.05)
+    for attempt in range(6):
+        frequency, _ = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune)
+        points.append((vtune, frequency))
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise ngspice.SimulationError("the oscillator does not tune")
+        step = (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+        if abs(step) < 0.2 * VOLTAGE_TOLERANCE:
+            return gm_code, band, vtune
+        vtune = float(np.clip(vtune + step, 0.2, deck.corner["vdd"] - 0.2))
+    raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after six trials")
+
+
+
+
+def run(cut, cycles):
+    corner = ngspice.corner()
+    label = "development run, behavioural from " + cut + ", not signed off" if cut else "whole loop on transistors"
+    print(f"loop bench at {corner['name']}: {label}", flush=True)
+    deck = Deck(corner, cut, build_logic(corner["dir"]))
+    gm_code, band, vtune = presets(deck)
+    print(f"  presets: gm code {gm_code}, band {band}, vtune {vtune:.4f} V", flush=True)
+
+    # Find the divider's edges with the pump off, then place the reference 1 ns ahead of them
+    data, _ = deck.simulate("preset", ["v(fdiv)"], PRESET_STOP, band=band, gm_code=gm_code, vtune=vtune,
+                            ref_delay=1e-9, enable_at=1.0)
+    edges = waveform.crossings(data["time"], data["v(fdiv)"], corner["vdd"] / 2, "rise")
+    edges = edges[edges > PRESET_STOP / 2]
+    if edges.size < 2:
+        raise ngspice.SimulationError("the divider gave fewer than two edges in the preset run")
+    first = edges[0] - PHASE_STEP
+    ref_delay = first - 25e-12 - np.floor((first - 25e-12) / PERIOD) * PERIOD
+    enable_at = first - PERIOD / 2
+    stop = first + cycles * PERIOD + 0.5e-9
+    print(f"  divider edge at {edges[0] * 1e9:.3f} ns, pump enabled at {enable_at * 1e9:.3f} ns, stop {stop * 1e9:.1f} ns", flush=True)
+
+    # Whole run
+    vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "i(vvcore)"]
+    started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    data, log = deck.simulate("loop", vectors, stop, band=band, gm_code=gm_code, vtune=vtune,
+                              ref_delay=ref_delay, enable_at=enable_at)
+    wall = time.time() - started
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
+    time_ = data["time"]
+    threshold = corner["vdd"] / 2
+    reference = waveform.crossings(time_, data["v(ref_in)"], threshold, "rise")
+    reference = reference[reference > enable_at][:cycles]
+    if reference.size < cycles:
+        raise ngspice.SimulationError(f"only {reference.size} reference edges after the pump was enabled")
+    feedback = waveform.crossings(time_, data["v(fdiv)"], threshold, "rise")
+    errors = waveform.phase_errors(reference, feedback)
+    last = slice(cycles - 10, cycles)
+    worst = waveform.worst_magnitude(errors[last])
+    samples = np.interp(reference[last] + PERIOD / 2, time_, data["v(locked)"])
+    locked = int(np.all(samples > threshold))
+    window = (reference[cycles - 10], reference[cycles - 1] + PERIOD)
+    supply = -(waveform.average(time_, data["i(vvdd)"], *window) + waveform.average(time_, data["i(vvcore)"], *window))
+    np.savetxt(corner["dir"] / "loop_cycles.csv", np.column_stack([np.arange(cycles), reference, errors,
+               np.interp(reference, time_, data["v(xpll.vctrl)"])]), delimiter=",", header="cycle,ref_s,error_s,vctrl_v", comments="")
+
+    # Figures
+    print(f"  phase error by cycle (ps): {np.array2string(errors[::10] * 1e12, precision=1)}")
+    print(f"phase_error_ps = {abs(worst) * 1e12:.3f}")
+    print(f"phase_error_signed_ps = {worst * 1e12:.3f}")
+    print(f"locked = {locked}")
+    # The regulator, when placed, draws the core's current from the 1.8 V supply, so both count at vdd
+    print(f"power_mw = {supply * corner['vdd'] * 1e3:.3f}")
+    print(f"band = {band}")
+    print(f"gm_code = {gm_code}")
+    print(f"lock_vtune_v = {vtune:.4f}")
+    print(f"steps = {time_.size}")
+    print(f"transistors = {transistors(deck_text(deck))}")
+    print(f"wall_min = {wall / 60:.2f}")
+    print(f"cpu_min = {cpu / 60:.2f}")
+    return 0
+
+
+def deck_text(deck):
+    return "\n".join(Path(path).read_text() for path in deck.includes[1:]) + "\n" + deck.top
+
+
+def build_logic(folder):
+    """Compile the lock detector into the run folder; the deck names it by a relative path."""
+    print("  iverilog lock_detector", flush=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(Path(folder) / "lock_detector.vvp"), str(ROOT / "rtl" / "lock_detector.sv")],
+                   check=True)
+    fragment = (ROOT / "rtl" / "lock_detector_cosim.sp").read_text()
+    fragment = fragment.replace("$ROOT/build/rtl/lock_detector.vvp", "./lock_detector.vvp")
+    (Path(folder) / "lock_detector_cosim.sp").write_text(fragment)
+
+    def lines(release_at):
+        return (f".include lock_detector_cosim.sp\n"
+                f"vrst_n rst_n 0 pwl(0 0 {release_at:.6e} 0 {release_at + 50e-12:.6e} {{vdd}})\n"
+                "xdetector ref_in rst_n fdiv wide locked loss_of_lock wide_clear lock_detector_cosim")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed-loop bench of alktankclock")
+    parser.add_argument("--behavioural-from", choices=CUTS, help="development run: blocks from this one on are behavioural")
+    parser.add_argument("--cycles", type=int, default=100)
+    args = parser.parse_args()
+    try:
+        raise SystemExit(run(args.behavioural_from, args.cycles))
+    except (ngspice.SimulationError, waveform.MeasurementError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,108 @@
+"""ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+ERROR = re.compile(r"(?im)^(?:error|fatal)\b.*$|simulation interrupted|timestep too small|singular matrix")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff set in the environment, as a dict of numbers and names."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "vcore": float(os.environ["SIGNOFF_VCORE"]),
+            "coil_q": float(os.environ["SIGNOFF_COIL_Q"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
+
+
+def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=3600):
+    """Run one deck and return its vectors as arrays keyed by name.
+
+    body holds the circuit lines, analysis the analysis command of the .control block,
+    vectors the names to write with wrdata (the first column of the file is the sweep).
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    lines = [f"* {name}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              analysis, control, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
+    deck.write_text("\n".join(lines))
+    print(f"  ngspice {deck.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=timeout, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.name} ran past {timeout} s") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = ERROR.findall(text)
+    if done.returncode or bad or not data.exists():
+        raise SimulationError(f"{deck.name} failed (exit {done.returncode}): {bad[:2] or 'no data written'}; see {log}")
+    return read_wrdata(data), text
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector (an AC result) comes as two columns of the same name, real then
+    imaginary, and is returned as one complex array.
+    """
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from None
+    names = lines[0].split()
+    if not names or any(NUMBER.fullmatch(name) for name in names):
+        raise SimulationError(f"{path}: first line holds no vector names (set wr_vecnames)")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unparsed line ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
+        raise SimulationError(f"{path}: expected {len(names)} columns and two rows or more")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path}: holds a value that is not finite")
+
+    # pair the real and imaginary columns of complex vectors
+    columns, index = {}, 0
+    while index < len(names):
+        name = names[index]
+        if name in columns:
+            raise SimulationError(f"{path}: vector {name} appears twice")
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    return columns
+
+
+def measures(text, names):
+    """Values of .meas results in an ngspice log; a missing or failed one raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^{re.escape(name)}\s*=\s*({NUMBER.pattern})(?![\w.])", text)
+        if not match or not np.isfinite(float(match[1])):
+            raise SimulationError(f"measure {name} failed or is missing")
+        found[name] = float(match[1])
+    return found

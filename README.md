@@ -1,0 +1,77 @@
+# alktankclock
+
+alktankclock is transistor-level clocking IP for a system on chip: a 4.0 GHz integer-N charge-pump PLL with an LC oscillator on SKY130. It takes a 125 MHz reference, divides the oscillator by 32 in the feedback path, and delivers a 2.0 GHz differential CMOS clock from a CML divide-by-2. The IP runs from 1.8 V, and the oscillator core from 1.5 V (a bench supply until the on-chip regulator is placed).
+
+The oscillator's amplitude is held by two-step negative-Gm calibration. A digital search enables switched negative-Gm unit cells in the core until the peak detector's output exceeds its reference, and then hands the core's tail current to a continuous analog amplitude loop. The hand-over is bumpless because the amplifier follows the search's fixed bias while it is disabled.
+
+## Block diagram
+
+```
+ ref_in 125 MHz                                                   vcore 1.5 V
+   |                                                                  |
+   v      up/dn            icp                vctrl       vtune       v
+ [pfd] ---------> [charge_pump] -----> [loop_filter] ---------> [varactor]--+--[vco_core]--[coil]
+   ^   wide             ^ enable, icp_code      ^ clamp, vmid               |    ^ band<3:0>
+   |    | ^ wide_clear                                                      |    ^ gm_en<3:0>
+   |    v |                                                                 |    ^ core_bias
+   |  [lock detector, SystemVerilog]                            outp/outn <-+    |
+   |                                    [peak_detector] <-- outp/outn            |
+   |                                      | peak, reference, check               |
+   |                                      +--> [comparator] --> logic            |
+   |                                      +--> [amplitude_amp] --> core_bias ----+
+   |
+   +-- fdiv <-- [div16_tspc] <-- [cml_to_cmos] <-- Q --[div2_cml]<-- outp/outn
+                          clk_out_p/n <-- [cml_to_cmos] <-- I --'
+ [bias]: beta multiplier with start-up; currents to every block, vmid, vbias_var
+```
+
+Each block is one hand-written subcircuit in `spice/`. `spice/vco.sp` and `spice/pll.sp` only instantiate leaves. The coil is the only ideal element, a pi model whose loss follows the corner's `coil_q`.
+
+| Cell | Ports | Function |
+|---|---|---|
+| pfd | ref_in fdiv up upb dn dnb wide wide_clear vdd vss | NAND phase-frequency detector with a set-dominant sticky latch for pulses over 0.5 ns |
+| charge_pump | up upb dn dnb vctrl icp_code1 icp_code0 enable ibias vdd vss | current steering with a replica buffer, 160 to 400 µA, off while enable is low |
+| loop_filter | vctrl vtune clamp vmid vdd vss | R1 3.9 kΩ, C1 68 pF, C2 0.6 pF, R3 500 Ω, clamp to vmid |
+| coil | outp outn ct vss | 1.5 nH differential pi model with centre tap |
+| varactor | outp outn vtune vbias_var vss | cap_var_lvt pair, wells on vtune, gates AC-coupled and biased from vbias_var |
+| vco_core | outp outn ct core_bias cell_bias fixed_bias gm_en3..0 band3..0 vcore vdd vss | NMOS cross-coupled pair, PMOS tail, four Gm cells, 4-bit MIM bank |
+| peak_detector | outp outn ct sel_check peak reference check cmp_ref ibias vdd vss | weak-inversion followers with a tracking replica, 90% check tap |
+| comparator | inp inn clk out vdd vss | StrongARM latch with SR latch |
+| amplitude_amp | peak reference enable fixed_bias core_bias ibias vdd vss | two-stage amplifier that follows fixed_bias while disabled |
+| div2_cml | inp inn i_p i_n q_p q_n ibias vdd vss | master-slave CML divider, AC-coupled clock |
+| cml_to_cmos | inp inn outp outn vdd vss | differential amplifier and self-biased inverters |
+| div16_tspc | clk fdiv vdd vss | four TSPC toggle stages |
+| bias | ibias_cp ibias_div ibias_det ibias_amp fixed_bias cell_bias vmid vbias_var vdd vss | beta multiplier with start-up, vmid 0.85 V, vbias_var 1.25 V |
+
+The lock detector (`rtl/lock_detector.sv`) runs on the reference clock and is co-simulated in the loop through d_cosim and Icarus. Its behaviour and ports are described in `doc/lock_detector.md`.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the `signoff` command (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. On a fresh machine of this kind, run:
+
+    python3 -m pip install -r requirements.txt
+    make          # the main job: the whole loop on transistors locking at the typical corner
+    make test     # the pytest tests, then signoff run signoff/alktankclock.toml
+
+`make` runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml BENCH --corner tt`. The development runs of the loop with behavioural stand-ins are `python3 benches/loop.py --behavioural-from vco` (or `div2`, `buffer`, `div16`), run through a configuration that lists the same cells. They are not signed off.
+
+## The loop bench
+
+`benches/loop.py` first finds the calibration state with short runs of the whole deck with the pump off and the filter held: the smallest Gm code that gives at least 800 mV differential peak with a 2.8 mA core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage within 2 mV by a secant search. A 40 ns run then finds the divider's edges, and the reference is placed 1 ns ahead of them. The whole deck runs for 100 reference cycles with the pump enabled, and the bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles. The core's supply is counted at 1.8 V, because the regulator will draw it from there.
+
+In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. Its closed loop settles over about 1 µs and is the amplitude bench's, which is not built yet.
+
+## Open items
+
+Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list. The next steps are the logic's searches, sequencer and registers, the phase-domain model with its corner fits, the drawn core, the regulator and the logic's flow.
+
+## References
+
+- S. W. Kim, J.-S. Park, Y. G. Pu, J. Hur, K.-Y. Lee, "Design of a Low-Power, Wide-Tuning-Range Voltage-Controlled Oscillator with a Two-Step Automatic Transconductance Calibration" (in Korean), Section II for the switched negative-Gm cells, the digital search, the peak detector and the amplitude amplifier.
+- S.-M. Moon, B.-S. Kim, J.-H. Joo, M.-Q. Lee, "A SiGe HBT Quadrature Voltage-Controlled Oscillator Using Active Superharmonic Coupling" (in Korean), Section 2, for the quadrature outputs that are later work.
