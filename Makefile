@@ -3,13 +3,17 @@
 CONFIG := signoff/alktankclock.toml
 PYTHON ?= python3
 
-.PHONY: all lock test pytest signoff rtl clean
+.PHONY: all lock plot test pytest signoff rtl clean
 
 all: lock
 
 # Typical-corner lock of the whole loop on transistors
 lock: rtl
 	signoff sim $(CONFIG) loop --corner tt
+
+# Lock transient plot from the last typical-corner lock run
+plot:
+	$(PYTHON) benches/plot_lock.py build/signoff/alktankclock.sim.loop/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
 
 # Lock detector for the co-simulation
 rtl: build/rtl/lock_detector.vvp

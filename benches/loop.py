@@ -198,12 +198,13 @@ def presets(deck):
     if deck.cut == "vco":
         return 0b1111, 8, VMID
     band = 8
+    # Enable cells until the amplitude reaches the set value or all are on, as the Gm search does
     for gm_code in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111):
         frequency, amplitude = trial(deck, f"trial_gm{gm_code}", band, gm_code, VMID)
         if amplitude >= SET_AMPLITUDE:
             break
     else:
-        raise ngspice.SimulationError(f"amplitude {amplitude * 1e3:.0f} mV stays under {SET_AMPLITUDE * 1e3:.0f} mV with every cell on")
+        print(f"  every cell on gives {amplitude * 1e3:.0f} mV, under the set value; the amplitude loop would raise the tail", flush=True)
 
     # Walk the bands toward 4.0 GHz at vmid; a higher code adds capacitance
     tried = {band: frequency}
