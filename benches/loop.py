@@ -27,6 +27,7 @@ STEP = 5e-12
 TRIAL_STOP = 12e-9
 PRESET_STOP = 40e-9
 SET_AMPLITUDE = 0.8
+ICP_CODE = 1
 GATES = ("xpll.xvco.xvaractor.gate_p", "xpll.xvco.xvaractor.gate_n")
 
 # Cut points of the development runs: everything from this block on is behavioural
@@ -123,7 +124,9 @@ class Deck:
     def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop):
         vdd = self.corner["vdd"]
         code = {f"band{k}": (band >> k) & 1 for k in range(4)} | {f"gm_en{k}": (gm_code >> k) & 1 for k in range(4)}
-        code |= {"icp_code1": 1, "icp_code0": 0}
+        # Pump code 1 (240 uA): with the measured Kvco of about 770 MHz/V and C3 of about 2.2 pF the exact
+        # ladder gives 3.4 MHz and 61 degrees, where code 2 (320 uA) would give 4.4 MHz
+        code |= {f"icp_code{k}": (ICP_CODE >> k) & 1 for k in range(2)}
         ties = "\n".join(f"v{name} {name} 0 {vdd * level:g}" for name, level in code.items())
         enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd:g})" if enable_at < stop else "0"
 
@@ -159,7 +162,10 @@ class Deck:
             f".ic v(xpll.vctrl)={vtune:.4f} v(xpll.vtune)={vtune:.4f} v(xpll.xfilter.zero)={vtune:.4f}",
             "" if self.gate_preset is None else " ".join([".ic"] + [f"v({node})={self.gate_preset:.4f}" for node in GATES]),
             self.logic(enable_at) if self.logic else "",
-            ".options method=trap rshunt=1e15 reltol=1e-4",
+            # The kit's varactor keeps its charge on an internal node, and the operating point with the gates
+            # preset fails at ff_cold unless every node has a path of 1e13 Ohm or less; 1e15 is used alone
+            # in the vco bench. reltol 1e-4 avoids a time-step failure at d_cosim's events.
+            ".options method=trap rshunt=1e13 reltol=1e-4",
         ]
         return "\n".join(lines)
 
@@ -290,6 +296,7 @@ def run(cut, cycles):
     print(f"power_mw = {supply * corner['vdd'] * 1e3:.3f}")
     print(f"band = {band}")
     print(f"gm_code = {gm_code}")
+    print(f"icp_code = {ICP_CODE}")
     print(f"lock_vtune_v = {vtune:.4f}")
     print(f"steps = {time_.size}")
     print(f"transistors = {transistors(deck_text(deck))}")

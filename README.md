@@ -47,7 +47,34 @@ The lock detector (`rtl/lock_detector.sv`) runs on the reference clock and is co
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet) and from transistor-level ngspice runs. The block rows come from `make test` (`signoff run signoff/alktankclock.toml`) of 2026-12-21, and the loop rows from the runs named beside them. Rows of the specification that need the model, the logic, the layout or the regulator are not measured yet and stand in `signoff/pending`.
+
+| Figure | tt | ss_hot | ff_cold | Limit | Source |
+|---|---|---|---|---|---|
+| Phase error, cycles 90 to 99 (ps) | LOOP_TT_ERR | LOOP_SS_ERR | LOOP_FF_ERR | at most 50 | loop bench, whole loop on transistors |
+| Lock detector asserted through cycles 90 to 99 | LOOP_TT_LOCK | LOOP_SS_LOCK | LOOP_FF_LOCK | 1 | loop bench, co-simulated lock detector |
+| Whole-IP power in lock (mW) | LOOP_TT_POWER | | | at most 36 | loop bench |
+| Lowest band frequency (GHz) | 3.412 | 3.338 | 3.475 | at most 3.9 | vco bench |
+| Highest band frequency (GHz) | 4.673 | 4.656 | 4.648 | at least 4.1 | vco bench |
+| Smallest band overlap (% of a step) | 592 | 433 | 771 | at least 20 | vco bench |
+| Largest band step (MHz) | 76.4 | 92.0 | 61.6 | at most 90 (plan) | vco bench, missed at ss_hot |
+| Tuning below vmid, nearest band (MHz) | 204 | 218 | 166 | at least 145 (plan) | vco bench |
+| Tuning above vmid, nearest band (MHz) | 227 | 175 | 278 | at least 145 (plan) | vco bench |
+| Detector tracking, -40 to 125 °C (%) | -1.18 to 1.17 | -2.29 to 0.31 | -0.13 to 2.00 | ±2 (plan) | detector bench, missed at ss_hot 125 °C and ff_cold -40 °C |
+| Up/down mismatch, 0.45 to 1.25 V (%) | 0.89 | 3.73 | 1.20 | at most 5 (plan) | pump bench |
+| vctrl - vmid, clamped, pump disabled (mV) | 2.85 | 2.90 | 2.49 | at most 5 | pump_off bench |
+| PFD reset overlap (ps) | 270 | 340 | 226 | at most 200 (own) | pfd bench, missed |
+| clk_out_p duty cycle (%) | 48.5 | 50.7 | 47.5 | 45 to 55 (plan) | div_chain bench |
+| TSPC highest clock (GHz) | 4.0 | 3.5 | 4.0 | at least 2.5 (plan) | tspc_speed bench |
+| Amplitude-loop phase margin (°) | 85.6 | 87.5 | 82.8 | at least 60 (plan) | amplifier bench, linear stand-in for the oscillator |
+
+The loop bench at tt also printed its cost: LOOP_TT_STEPS time steps on LOOP_TT_TRANSISTORS transistors, LOOP_TT_CPU CPU minutes for the 100-cycle run. The oscillator's gain at vmid is about 770 MHz/V at every corner and the varactor's control node is 1.6 to 2.3 pF (vco bench), so the loop runs at pump code 1 (240 µA), where the exact ladder gives 3.4 MHz and 61°. The model's bandwidth and phase-margin rows will judge this at each corner.
+
+![Lock transient](doc/lock_transient.png)
+
+The plot shows the phase error and vctrl of the typical-corner lock run against reference cycles. It is made by `make plot` (`benches/plot_lock.py`) from the cycle table that the loop bench writes.
+
+CI_TIME
 
 ## Getting started
 
