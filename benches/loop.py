@@ -176,27 +176,33 @@ class Deck:
 
 
 def trial(deck, name, band, gm_code, vtune):
-    """Oscillator frequency and amplitude with the pump off and the filter held at vtune.
+    """Oscillator frequency, amplitude and mean vtune with the pump off and the filter preset to vtune.
+
+    vtune itself dips by tens of millivolts as the oscillation starts, because the varactor
+    couples the swing's start into its wells, and C1 pulls it back over about 30 ns. The
+    frequency is therefore paired with the vtune measured over the same window.
 
     Each trial also moves the varactor gates' preset, so that the gates' mean level stays at
     its rest value once the tank swings: the swing would otherwise shift it and the bias
-    resistors would pull it back over about 100 ns, moving the frequency by tens of MHz.
+    resistors would pull it back, moving the frequency by tens of MHz.
     """
-    vectors = ["v(xpll.outp)", "v(xpll.outn)"] + [f"v({node})" for node in GATES]
+    vectors = ["v(xpll.outp)", "v(xpll.outn)", "v(xpll.vtune)"] + [f"v({node})" for node in GATES]
     data, _ = deck.simulate(name, vectors, TRIAL_STOP, band=band, gm_code=gm_code, vtune=vtune,
                             ref_delay=1e-9, enable_at=1.0)
     time_, differential = data["time"], data["v(xpll.outp)"] - data["v(xpll.outn)"]
-    frequency = waveform.frequency(time_, differential, 0.0, start=TRIAL_STOP / 2)
-    window = time_ >= TRIAL_STOP / 2
+    start = TRIAL_STOP / 2
+    frequency = waveform.frequency(time_, differential, 0.0, start=start)
+    window = time_ >= start
     amplitude = 0.5 * (differential[window].max() - differential[window].min())
+    measured = waveform.average(time_, data["v(xpll.vtune)"], start, TRIAL_STOP)
     gate = np.mean([data[f"v({node})"] for node in GATES], axis=0)
     if deck.gate_rest is None:
         deck.gate_rest = float(gate[0])
-    shift = waveform.average(time_, gate, TRIAL_STOP / 2, TRIAL_STOP) - deck.gate_rest
+    shift = waveform.average(time_, gate, start, TRIAL_STOP) - deck.gate_rest
     deck.gate_preset = (deck.gate_rest if deck.gate_preset is None else deck.gate_preset) - shift
-    print(f"  band {band:2d} gm {gm_code:2d} vtune {vtune:.4f} V: {frequency / 1e9:.4f} GHz, {amplitude * 1e3:.0f} mV peak, "
-          f"gate shift {shift * 1e3:+.0f} mV", flush=True)
-    return frequency, amplitude
+    print(f"  band {band:2d} gm {gm_code:2d} vtune {vtune:.4f} V (measured {measured:.4f} V): {frequency / 1e9:.4f} GHz, "
+          f"{amplitude * 1e3:.0f} mV peak, gate shift {shift * 1e3:+.0f} mV", flush=True)
+    return frequency, amplitude, measured
 
 
 def presets(deck):
@@ -204,42 +210,42 @@ def presets(deck):
     if deck.cut == "vco":
         return 0b1111, 8, VMID
     band = 8
+
     # Enable cells until the amplitude reaches the set value or all are on, as the Gm search does
     for gm_code in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111):
-        frequency, amplitude = trial(deck, f"trial_gm{gm_code}", band, gm_code, VMID)
+        frequency, amplitude, measured = trial(deck, f"trial_gm{gm_code}", band, gm_code, VMID)
         if amplitude >= SET_AMPLITUDE:
             break
     else:
         print(f"  every cell on gives {amplitude * 1e3:.0f} mV, under the set value; the amplitude loop would raise the tail", flush=True)
 
     # Walk the bands toward 4.0 GHz at vmid; a higher code adds capacitance
-    tried = {band: frequency}
+    tried = {band: (frequency, measured)}
     while True:
-        step = 1 if tried[band] > TARGET_HZ else -1
+        step = 1 if tried[band][0] > TARGET_HZ else -1
         if not 0 <= band + step <= 15 or band + step in tried:
             break
         band += step
-        tried[band], _ = trial(deck, f"trial_band{band}", band, gm_code, VMID)
-        if (tried[band] > TARGET_HZ) != (tried[band - step] > TARGET_HZ):
+        frequency, _, measured = trial(deck, f"trial_band{band}", band, gm_code, VMID)
+        tried[band] = (frequency, measured)
+        if (tried[band][0] > TARGET_HZ) != (tried[band - step][0] > TARGET_HZ):
             break
-    band = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
+    band = min(tried, key=lambda code: abs(tried[code][0] - TARGET_HZ))
 
-    # Secant search for the lock voltage
-    points = [(VMID, tried[band])]
-    vtune = VMID + (0.05 if tried[band] < TARGET_HZ else -0.05)
+    # Secant search on the measured vtune; the lock voltage is where C1 settles, so it is also the preset
+    points = [(tried[band][1], tried[band][0])]
+    vtune = VMID + (0.05 if tried[band][0] < TARGET_HZ else -0.05)
     for attempt in range(6):
-        frequency, _ = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune)
-        points.append((vtune, frequency))
+        frequency, _, measured = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune)
+        points.append((measured, frequency))
         (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
+        if f1 == f0 or v1 == v0:
             raise ngspice.SimulationError("the oscillator does not tune")
-        step = (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        if abs(step) < 0.2 * VOLTAGE_TOLERANCE:
+        estimate = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
+        if abs(estimate - vtune) < 0.2 * VOLTAGE_TOLERANCE:
             return gm_code, band, vtune
-        vtune = float(np.clip(vtune + step, 0.2, deck.corner["vdd"] - 0.2))
+        vtune = float(np.clip(estimate, 0.2, deck.corner["vdd"] - 0.2))
     raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after six trials")
-
-
 
 
 def run(cut, cycles):
@@ -283,9 +289,11 @@ def run(cut, cycles):
     samples = np.interp(reference[last] + PERIOD / 2, time_, data["v(locked)"])
     locked = int(np.all(samples > threshold))
     window = (reference[cycles - 10], reference[cycles - 1] + PERIOD)
+    settled = waveform.average(time_, data["v(xpll.vctrl)"], *window)
     supply = -(waveform.average(time_, data["i(vvdd)"], *window) + waveform.average(time_, data["i(vvcore)"], *window))
     np.savetxt(corner["dir"] / "loop_cycles.csv", np.column_stack([np.arange(cycles), reference, errors,
-               np.interp(reference, time_, data["v(xpll.vctrl)"])]), delimiter=",", header="cycle,ref_s,error_s,vctrl_v", comments="")
+               np.interp(reference, time_, data["v(xpll.vctrl)"])]), delimiter=",", header="cycle,ref_s,error_s,vctrl_v", comments="",
+               fmt=["%d", "%.6e", "%.6e", "%.6f"])
 
     # Figures
     print(f"  phase error by cycle (ps): {np.array2string(errors[::10] * 1e12, precision=1)}")
@@ -298,6 +306,8 @@ def run(cut, cycles):
     print(f"gm_code = {gm_code}")
     print(f"icp_code = {ICP_CODE}")
     print(f"lock_vtune_v = {vtune:.4f}")
+    print(f"settled_vctrl_v = {settled:.4f}")
+    print(f"preset_offset_mv = {(vtune - settled) * 1e3:.1f}")
     print(f"steps = {time_.size}")
     print(f"transistors = {transistors(deck_text(deck))}")
     print(f"wall_min = {wall / 60:.2f}")

@@ -24,7 +24,7 @@ def main():
         rows = list(csv.DictReader(table))
     if not rows:
         sys.exit(f"{args.cycles_csv} holds no cycles")
-    cycle = [int(row["cycle"]) for row in rows]
+    cycle = [int(float(row["cycle"])) for row in rows]
     error = [float(row["error_s"]) * 1e12 for row in rows]
     vctrl = [float(row["vctrl_v"]) * 1e3 for row in rows]
 

@@ -47,13 +47,13 @@ The lock detector (`rtl/lock_detector.sv`) runs on the reference clock and is co
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and from transistor-level ngspice runs. The block rows come from `make test` (`signoff run signoff/alktankclock.toml`) of 2026-12-21, and the loop rows from the runs named beside them. Rows of the specification that need the model, the logic, the layout or the regulator are not measured yet and stand in `signoff/pending`.
+All figures are from the schematic (no layout is drawn yet) and from transistor-level ngspice runs. The block rows come from `make test` (`signoff run signoff/alktankclock.toml`) of 2026-12-21. The loop rows come from `signoff sim signoff/alktankclock.toml loop --corner CORNER` at each corner on the same day, with the loop bench as it is committed; the limit of 36 mW is specified at tt only. Rows of the specification that need the model, the logic, the layout or the regulator are not measured yet and stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error, cycles 90 to 99 (ps) | LOOP_TT_ERR | LOOP_SS_ERR | LOOP_FF_ERR | at most 50 | loop bench, whole loop on transistors |
-| Lock detector asserted through cycles 90 to 99 | LOOP_TT_LOCK | LOOP_SS_LOCK | LOOP_FF_LOCK | 1 | loop bench, co-simulated lock detector |
-| Whole-IP power in lock (mW) | LOOP_TT_POWER | | | at most 36 | loop bench |
+| Phase error magnitude, cycles 90 to 99 (ps) | 1.6 | 22.4 | 37.5 | at most 50 | loop bench, whole loop on transistors |
+| Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
+| Whole-IP power in lock (mW) | 17.3 | 15.4 | 18.2 | at most 36 | loop bench |
 | Lowest band frequency (GHz) | 3.412 | 3.338 | 3.475 | at most 3.9 | vco bench |
 | Highest band frequency (GHz) | 4.673 | 4.656 | 4.648 | at least 4.1 | vco bench |
 | Smallest band overlap (% of a step) | 592 | 433 | 771 | at least 20 | vco bench |
@@ -68,7 +68,7 @@ All figures are from the schematic (no layout is drawn yet) and from transistor-
 | TSPC highest clock (GHz) | 4.0 | 3.5 | 4.0 | at least 2.5 (plan) | tspc_speed bench |
 | Amplitude-loop phase margin (°) | 85.6 | 87.5 | 82.8 | at least 60 (plan) | amplifier bench, linear stand-in for the oscillator |
 
-The loop bench at tt also printed its cost: LOOP_TT_STEPS time steps on LOOP_TT_TRANSISTORS transistors, LOOP_TT_CPU CPU minutes for the 100-cycle run. The oscillator's gain at vmid is about 770 MHz/V at every corner and the varactor's control node is 1.6 to 2.3 pF (vco bench), so the loop runs at pump code 1 (240 µA), where the exact ladder gives 3.4 MHz and 61°. The model's bandwidth and phase-margin rows will judge this at each corner.
+The loop bench at tt also printed its cost: 263,814 time steps on 388 transistors, 7.8 CPU minutes for the 100-cycle run. The oscillator's gain at vmid is 734 to 785 MHz/V over the corners and the varactor's control node is 1.7 to 2.7 pF (vco bench), so the loop runs at pump code 1 (240 µA), where the exact ladder gives 3.4 MHz and 61° at tt. The same routine on the vco bench's figures, with the pump current following its resistor, gives 2.8 MHz at ss_hot and 3.9 MHz at ff_cold, which is at the bandwidth row's upper limit. The model's bandwidth and phase-margin rows, not built yet, will judge this at each corner.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -90,7 +90,7 @@ To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml 
 
 ## The loop bench
 
-`benches/loop.py` first finds the calibration state with short runs of the whole deck with the pump off and the filter held: the smallest Gm code that gives at least 800 mV differential peak with a 2.8 mA core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage within 2 mV by a secant search. A 40 ns run then finds the divider's edges, and the reference is placed 1 ns ahead of them. The whole deck runs for 100 reference cycles with the pump enabled, and the bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles. The core's supply is counted at 1.8 V, because the regulator will draw it from there.
+`benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with a 2.8 mA core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings. A 40 ns run then finds the divider's edges, the reference is placed 1 ns ahead of them, and one extra reference pulse before the pump starts sets the PFD's pairing. The bench prints how far the preset was from the vctrl that the loop settles to (`preset_offset_mv`). The whole deck runs for 100 reference cycles with the pump enabled, and the bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles. The core's supply is counted at 1.8 V, because the regulator will draw it from there.
 
 In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. Its closed loop settles over about 1 µs and is the amplitude bench's, which is not built yet.
 
