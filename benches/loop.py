@@ -151,6 +151,7 @@ class Deck:
             "vsel_check sel_check 0 0",
             "vcmp_clk cmp_clk 0 0",
             f"vcp_enable cp_enable 0 {enable}",
+            "* amplitude amplifier held at its hand-over state, following fixed_bias",
             "vamp_enable amp_enable 0 0",
             "* output clock loads",
             "cload_p clk_out_p 0 100f",
@@ -162,9 +163,9 @@ class Deck:
             f".ic v(xpll.vctrl)={vtune:.4f} v(xpll.vtune)={vtune:.4f} v(xpll.xfilter.zero)={vtune:.4f}",
             "" if self.gate_preset is None else " ".join([".ic"] + [f"v({node})={self.gate_preset:.4f}" for node in GATES]),
             self.logic(enable_at) if self.logic else "",
-            # The kit's varactor keeps its charge on an internal node, and the operating point with the gates
-            # preset fails at ff_cold unless every node has a path of 1e13 Ohm or less; 1e15 is used alone
-            # in the vco bench. reltol 1e-4 avoids a time-step failure at d_cosim's events.
+            # The kit's varactor keeps its charge on an internal node. With the gates preset, the operating
+            # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. reltol
+            # 1e-4 avoids a time-step failure seen at one of d_cosim's events.
             ".options method=trap rshunt=1e13 reltol=1e-4",
         ]
         return "\n".join(lines)

@@ -36,7 +36,7 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - The core tail could not reach the set amplitude at ss_hot with the coil at Q = 10.
      - blocking
      - Tank loss measured, core 2.8 mA during the search, four 0.4 mA cells, ceiling 6.1 mA.
-     - ``vco`` bench prints the tank resistance and the amplitude. The transistor ``amplitude`` bench that prints the chosen code at every corner is not built yet (pending).
+     - ``vco`` bench prints the tank resistance and the amplitude. The loop bench's Gm trials, which follow the search's rule with a 2.8 mA core, end on codes 15, 15 and 3 at tt, ss_hot and ff_cold, and at ss_hot all four cells give 691 mV, so the amplitude loop must raise the tail there. The transistor ``amplitude`` bench that runs the search and the loop from reset is not built yet (pending).
    * - R6
      - The wide flag was sampled only at the reference edge, after the pulse had ended, so a slow oscillator never raised loss of lock.
      - serious

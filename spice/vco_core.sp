@@ -83,10 +83,10 @@ xcell_inv_p3 cell_off3 gm_en3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad
 xcell_inv_n3 cell_off3 gm_en3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bit 0
-* 70 fF, 1 bank units
-xbank_cap_p0 outp bank_p0 sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 mf=1
+* 66 fF, 1 bank unit; the unit is 5% under the first cut to keep the step under 90 MHz at ss_hot
+xbank_cap_p0 outp bank_p0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1
 * matches xbank_cap_p0
-xbank_cap_n0 outn bank_n0 sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 mf=1
+xbank_cap_n0 outn bank_n0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1
 * Q near 25 at 4 GHz with its pair of capacitors
 xbank_switch0 bank_p0 band0 bank_n0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * about 20 kOhm, reverse-biases the junctions while off
@@ -99,10 +99,10 @@ xbank_inv_p0 band_off0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xbank_inv_n0 band_off0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bit 1
-* 138 fF, 2 bank units
-xbank_cap_p1 outp bank_p1 sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 mf=1
+* 131 fF, 2 bank units
+xbank_cap_p1 outp bank_p1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 mf=1
 * matches xbank_cap_p1
-xbank_cap_n1 outn bank_n1 sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 mf=1
+xbank_cap_n1 outn bank_n1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 mf=1
 * Q near 25 at 4 GHz with its pair of capacitors
 xbank_switch1 bank_p1 band1 bank_n1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * about 20 kOhm, reverse-biases the junctions while off
@@ -115,10 +115,10 @@ xbank_inv_p1 band_off1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xbank_inv_n1 band_off1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bit 2
-* 272 fF, 4 bank units
-xbank_cap_p2 outp bank_p2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mf=1
+* 258 fF, 4 bank units
+xbank_cap_p2 outp bank_p2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
 * matches xbank_cap_p2
-xbank_cap_n2 outn bank_n2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 mf=1
+xbank_cap_n2 outn bank_n2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
 * Q near 25 at 4 GHz with its pair of capacitors
 xbank_switch2 bank_p2 band2 bank_n2 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * about 20 kOhm, reverse-biases the junctions while off
@@ -131,10 +131,10 @@ xbank_inv_p2 band_off2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xbank_inv_n2 band_off2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band bit 3
-* 540 fF, 8 bank units
-xbank_cap_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 mf=1
+* 513 fF, 8 bank units
+xbank_cap_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1
 * matches xbank_cap_p3
-xbank_cap_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 mf=1
+xbank_cap_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1
 * Q near 25 at 4 GHz with its pair of capacitors
 xbank_switch3 bank_p3 band3 bank_n3 vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
 * about 20 kOhm, reverse-biases the junctions while off
@@ -147,8 +147,8 @@ xbank_inv_p3 band_off3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xbank_inv_n3 band_off3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fixed tank capacitance
-* 0.3 pF, sets the top band near 4.45 GHz and leaves room for extracted wiring
-xpad outp outn sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2 mf=1
+* 0.31 pF, sets the top band near 4.45 GHz and leaves room for extracted wiring
+xpad outp outn sky130_fd_pr__cap_mim_m3_1 w=12.45 l=12.45 mf=1
 
 * wire estimate
 cw_outp outp vss 8f
