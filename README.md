@@ -47,19 +47,21 @@ The lock detector (`rtl/lock_detector.sv`) runs on the reference clock and is co
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and from transistor-level ngspice runs. The block rows come from `make test` (`signoff run signoff/alktankclock.toml`) of 2026-12-21. The loop rows come from `signoff sim signoff/alktankclock.toml loop --corner CORNER` at each corner on the same day, with the loop bench as it is committed; the limit of 36 mW is specified at tt only. Rows of the specification that need the model, the logic, the layout or the regulator are not measured yet and stand in `signoff/pending`.
+All figures are from the schematic (no layout is drawn yet) and from transistor-level ngspice runs. They come from the CI run of commit 3cbfa2f (`.ci/run` on a clean clone, which runs `make test` and so `signoff run signoff/alktankclock.toml`) on 2026-12-21. Rows of the specification that need the model, the logic, the layout or the regulator are not measured yet and stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error magnitude, cycles 90 to 99 (ps) | 1.6 | 22.4 | 37.5 | at most 50 | loop bench, whole loop on transistors |
+| Phase error magnitude, cycles 90 to 99 (ps) | 2.0 | 13.7 | 24.3 | at most 50 | loop bench, whole loop on transistors |
 | Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
-| Whole-IP power in lock (mW) | 17.3 | 15.4 | 18.2 | at most 36 | loop bench |
-| Lowest band frequency (GHz) | 3.412 | 3.338 | 3.475 | at most 3.9 | vco bench |
-| Highest band frequency (GHz) | 4.673 | 4.656 | 4.648 | at least 4.1 | vco bench |
-| Smallest band overlap (% of a step) | 592 | 433 | 771 | at least 20 | vco bench |
-| Largest band step (MHz) | 76.4 | 92.0 | 61.6 | at most 90 (plan) | vco bench, missed at ss_hot |
-| Tuning below vmid, nearest band (MHz) | 204 | 218 | 166 | at least 145 (plan) | vco bench |
-| Tuning above vmid, nearest band (MHz) | 227 | 175 | 278 | at least 145 (plan) | vco bench |
+| Whole-IP power in lock (mW) | 17.3 | 15.4 | 18.2 | at most 36 at tt | loop bench |
+| Lock-voltage preset minus settled vctrl (mV) | -0.3 | -3.8 | 8.4 | within 10 (bench) | loop bench |
+| Lowest band frequency (GHz) | 3.427 | 3.354 | 3.489 | at most 3.9 | vco bench |
+| Highest band frequency (GHz) | 4.638 | 4.616 | 4.618 | at least 4.1 | vco bench |
+| Smallest band overlap (% of a step) | 633 | 464 | 821 | at least 20 | vco bench |
+| Largest band step (MHz) | 70.9 | 85.3 | 57.4 | at most 90 (plan) | vco bench |
+| Tuning below vmid, nearest band (MHz) | 204 | 217 | 172 | at least 145 (plan) | vco bench |
+| Tuning above vmid, nearest band (MHz) | 225 | 173 | 284 | at least 145 (plan) | vco bench |
+| Kvco at vmid, nearest band (MHz/V) | 765 | 774 | 752 | about 500 (plan) | vco bench |
 | Detector tracking, -40 to 125 °C (%) | -1.18 to 1.17 | -2.29 to 0.31 | -0.13 to 2.00 | ±2 (plan) | detector bench, missed at ss_hot 125 °C and ff_cold -40 °C |
 | Up/down mismatch, 0.45 to 1.25 V (%) | 0.89 | 3.73 | 1.20 | at most 5 (plan) | pump bench |
 | vctrl - vmid, clamped, pump disabled (mV) | 2.85 | 2.90 | 2.49 | at most 5 | pump_off bench |
@@ -68,13 +70,13 @@ All figures are from the schematic (no layout is drawn yet) and from transistor-
 | TSPC highest clock (GHz) | 4.0 | 3.5 | 4.0 | at least 2.5 (plan) | tspc_speed bench |
 | Amplitude-loop phase margin (°) | 85.6 | 87.5 | 82.8 | at least 60 (plan) | amplifier bench, linear stand-in for the oscillator |
 
-The loop bench at tt also printed its cost: 263,814 time steps on 388 transistors, 7.8 CPU minutes for the 100-cycle run. The oscillator's gain at vmid is 734 to 785 MHz/V over the corners and the varactor's control node is 1.7 to 2.7 pF (vco bench), so the loop runs at pump code 1 (240 µA), where the exact ladder gives 3.4 MHz and 61° at tt. The same routine on the vco bench's figures, with the pump current following its resistor, gives 2.8 MHz at ss_hot and 3.9 MHz at ff_cold, which is at the bandwidth row's upper limit. The model's bandwidth and phase-margin rows, not built yet, will judge this at each corner.
+The loop bench's Gm trials ended on codes 15, 15 and 3 at tt, ss_hot and ff_cold, and on bands 4, 6 and 3. At tt the 100-cycle run took 261,096 time steps on 388 transistors and 7.9 CPU minutes. The whole CI run took 825 s on 8 cores.
+
+The oscillator's gain at vmid is 752 to 774 MHz/V over the corners, well above the plan's 500 MHz/V, and the varactor's control node is 1.7 to 2.7 pF (vco bench). The loop therefore runs at pump code 1 (240 µA), where the exact ladder gives 3.4 MHz and 61° at tt. With the pump current and R1 following the resistor corner together, as the bias is built to do, the same routine gives 3.4 MHz at ss_hot and 3.3 MHz at ff_cold, before the capacitors' corners are counted. The model's bandwidth and phase-margin rows, not built yet, will judge this at each corner.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot shows the phase error and vctrl of the typical-corner lock run against reference cycles. It is made by `make plot` (`benches/plot_lock.py`) from the cycle table that the loop bench writes.
-
-CI_TIME
+The plot shows the phase error and vctrl of the typical-corner lock run of that CI run against reference cycles, with vctrl sampled at each reference edge. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
 
 ## Getting started
 
