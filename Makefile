@@ -3,13 +3,18 @@
 CONFIG := signoff/alktankclock.toml
 PYTHON ?= python3
 
-.PHONY: all lock plot test pytest signoff rtl clean
+.PHONY: all lock plot development test pytest signoff rtl clean
 
 all: lock
 
 # Typical-corner lock of the whole loop on transistors
 lock: rtl
 	signoff sim $(CONFIG) loop --corner tt
+
+# Development runs with behavioural stand-ins, not signed off (CUT is vco, div2, buffer or div16)
+CUT ?= vco
+development:
+	signoff sim benches/development.toml loop_from_$(CUT) --corner tt
 
 # Lock transient plot from the last typical-corner lock run
 plot:

@@ -80,7 +80,7 @@ The plot shows the phase error and vctrl of the typical-corner lock run of that 
 
 ## Getting started
 
-You need the `signoff` command (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. On a fresh machine of this kind, run:
+You need the `signoff` command (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. On a fresh machine of this kind, run:
 
     python3 -m pip install -r requirements.txt
     make          # the main job: the whole loop on transistors locking at the typical corner
@@ -88,7 +88,7 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with XS
 
 `make` runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
-To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml BENCH --corner tt`. The development runs of the loop with behavioural stand-ins are `python3 benches/loop.py --behavioural-from vco` (or `div2`, `buffer`, `div16`), run through a configuration that lists the same cells. They are not signed off.
+To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml BENCH --corner tt`. The development runs of the loop, with the oscillator and dividers behavioural from a cut point on, are `make development CUT=vco` (or `div2`, `buffer`, `div16`), which runs `benches/development.toml`. They are not signed off.
 
 ## The loop bench
 
@@ -98,7 +98,7 @@ In this run the amplitude amplifier is held at its hand-over state (enable low),
 
 ## Open items
 
-Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list. The next steps are the logic's searches, sequencer and registers, the phase-domain model with its corner fits, the drawn core, the regulator and the logic's flow.
+Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. The next steps are the logic's searches, sequencer and registers, the phase-domain model with its corner fits, the drawn core, the regulator and the logic's flow.
 
 ## References
 
