@@ -70,7 +70,7 @@ All figures are from the schematic (no layout is drawn yet) and from transistor-
 | TSPC highest clock (GHz) | 4.0 | 3.5 | 4.0 | at least 2.5 (plan) | tspc_speed bench |
 | Amplitude-loop phase margin (°) | 85.6 | 87.5 | 82.8 | at least 60 (plan) | amplifier bench, linear stand-in for the oscillator |
 
-The loop bench's Gm trials ended on codes 15, 15 and 3 at tt, ss_hot and ff_cold, and on bands 4, 6 and 3. At tt the 100-cycle run took 261,096 time steps on 388 transistors and 7.9 CPU minutes. The whole CI run took 825 s on 8 cores.
+The loop bench's Gm trials ended on codes 15, 15 and 3 at tt, ss_hot and ff_cold, and on bands 4, 6 and 3. At tt the 100-cycle run took 261,096 time steps on 388 transistors and 7.9 CPU minutes. The whole CI run took 825 s on 8 cores. The CI run of commit 29163e7, which changed only the development configuration, the CI script's printing and documents, gave the same figures in 707 s.
 
 The oscillator's gain at vmid is 752 to 774 MHz/V over the corners, well above the plan's 500 MHz/V, and the varactor's control node is 1.7 to 2.7 pF (vco bench). The loop therefore runs at pump code 1 (240 µA), where the exact ladder gives 3.4 MHz and 61° at tt. With the pump current and R1 following the resistor corner together, as the bias is built to do, the same routine gives 3.4 MHz at ss_hot and 3.3 MHz at ff_cold, before the capacitors' corners are counted. The model's bandwidth and phase-margin rows, not built yet, will judge this at each corner.
 
