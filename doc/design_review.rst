@@ -15,8 +15,8 @@ The plan was reviewed twice before and during the first build, by reading and ha
    * - R1
      - With the varactor's gates on the tank, the steep part of its C-V curve falls at or below the bottom of the control window, so tuning above vmid is a third of the 145 MHz that the temperature budget needs.
      - blocking
-     - Gates AC-coupled through MIM and biased from vbias_var = vmid + 0.3 V.
-     - ``vco`` bench: rows ``tuning_down`` and ``tuning_up`` (145 MHz each side). At ss_hot the first cut gives 108 MHz upward, which is listed as a miss with its cause in the notes.
+     - Gates AC-coupled through MIM and biased from vbias_var, which the simulated C-V of the kit's varactor puts at vmid + 0.4 V rather than the planned + 0.3 V.
+     - ``vco`` bench: rows ``tuning_down`` and ``tuning_up`` (145 MHz each side). With vbias_var = vmid + 0.3 V the first cut gave 108 MHz upward at ss_hot, because the kit's varactor sits higher than planned. With vmid + 0.4 V both rows hold at every corner (172 MHz or more).
    * - R2
      - The filter was designed from separate poles. The exact ladder, with the varactor's control node as the third capacitor, gives 51.4° and not 59°.
      - blocking
