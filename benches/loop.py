@@ -27,6 +27,8 @@ STEP = 5e-12
 TRIAL_STOP = 12e-9
 PRESET_STOP = 40e-9
 SET_AMPLITUDE = 0.8
+# Pump code 1 (240 uA): with the measured Kvco of about 770 MHz/V and C3 of about 2.2 pF the exact
+# ladder gives 3.4 MHz and 61 degrees at tt, where code 2 (320 uA) would give 4.4 MHz
 ICP_CODE = 1
 GATES = ("xpll.xvco.xvaractor.gate_p", "xpll.xvco.xvaractor.gate_n")
 
@@ -124,8 +126,6 @@ class Deck:
     def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop):
         vdd = self.corner["vdd"]
         code = {f"band{k}": (band >> k) & 1 for k in range(4)} | {f"gm_en{k}": (gm_code >> k) & 1 for k in range(4)}
-        # Pump code 1 (240 uA): with the measured Kvco of about 770 MHz/V and C3 of about 2.2 pF the exact
-        # ladder gives 3.4 MHz and 61 degrees, where code 2 (320 uA) would give 4.4 MHz
         code |= {f"icp_code{k}": (ICP_CODE >> k) & 1 for k in range(2)}
         ties = "\n".join(f"v{name} {name} 0 {vdd * level:g}" for name, level in code.items())
         enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd:g})" if enable_at < stop else "0"
