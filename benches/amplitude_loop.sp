@@ -37,7 +37,8 @@ rtn tn outn 50
 
 * detector
 ibdet vdd ibdet 10u
-xdet outp outn ct 0 peak reference check cmp_ref ibdet vdd 0 peak_detector
+vset vset 0 {vdd*2/9}
+xdet outp outn ct 0 vset peak reference check cmp_ref ibdet vdd 0 peak_detector
 
 .tran 12.5p 2400n 0 12.5p
 

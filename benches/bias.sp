@@ -4,7 +4,7 @@ vramp vdd_ramp 0 pwl(0 0 1u {vdd})
 vcore vcore 0 {vcore}
 
 * steady supply
-xb_dc cp_dc div_dc det_dc amp_dc fix_dc cel_dc vmid_dc vbv_dc vdd 0 bias
+xb_dc cp_dc div_dc det_dc amp_dc fix_dc cel_dc vmid_dc vmidc_dc vbv_dc vset_dc vref_dc good_dc vdd vdd 0 bias
 vm_cp_dc cp_dc lcp_dc 0
 xlcp_dc lcp_dc lcp_dc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 vm_div_dc div_dc ldiv_dc 0
@@ -19,7 +19,7 @@ vm_cel_dc lcel_dc cel_dc 0
 xlcel_dc lcel_dc lcel_dc vcore vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * supply ramped from 0 V in 1 us
-xb_ramp cp_ramp div_ramp det_ramp amp_ramp fix_ramp cel_ramp vmid_ramp vbv_ramp vdd_ramp 0 bias
+xb_ramp cp_ramp div_ramp det_ramp amp_ramp fix_ramp cel_ramp vmid_ramp vmidc_ramp vbv_ramp vset_ramp vref_ramp good_ramp vdd_ramp vdd_ramp 0 bias
 vm_cp_ramp cp_ramp lcp_ramp 0
 xlcp_ramp lcp_ramp lcp_ramp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 vm_div_ramp div_ramp ldiv_ramp 0

@@ -5,6 +5,7 @@
 .param half = {vdd*2/9}
 vdd vdd 0 {vdd}
 vct ct 0 0.7
+vset vset 0 {half}
 
 * drive five detectors at 0.34 to 0.42 V a side
 vp_a34 sp_a34 0 sin(0.7 0.34 4g)
@@ -12,35 +13,35 @@ vn_a34 sn_a34 0 sin(0.7 -0.34 4g)
 rp_a34 sp_a34 p_a34 50
 rn_a34 sn_a34 n_a34 50
 ib_a34 vdd ib_a34 10u
-xa34 p_a34 n_a34 ct 0 peak_a34 ref_a34 chk_a34 cmp_a34 ib_a34 vdd 0 peak_detector
+xa34 p_a34 n_a34 ct 0 vset peak_a34 ref_a34 chk_a34 cmp_a34 ib_a34 vdd 0 peak_detector
 
 vp_a36 sp_a36 0 sin(0.7 0.36 4g)
 vn_a36 sn_a36 0 sin(0.7 -0.36 4g)
 rp_a36 sp_a36 p_a36 50
 rn_a36 sn_a36 n_a36 50
 ib_a36 vdd ib_a36 10u
-xa36 p_a36 n_a36 ct vdd peak_a36 ref_a36 chk_a36 cmp_a36 ib_a36 vdd 0 peak_detector
+xa36 p_a36 n_a36 ct vdd vset peak_a36 ref_a36 chk_a36 cmp_a36 ib_a36 vdd 0 peak_detector
 
 vp_a38 sp_a38 0 sin(0.7 0.38 4g)
 vn_a38 sn_a38 0 sin(0.7 -0.38 4g)
 rp_a38 sp_a38 p_a38 50
 rn_a38 sn_a38 n_a38 50
 ib_a38 vdd ib_a38 10u
-xa38 p_a38 n_a38 ct 0 peak_a38 ref_a38 chk_a38 cmp_a38 ib_a38 vdd 0 peak_detector
+xa38 p_a38 n_a38 ct 0 vset peak_a38 ref_a38 chk_a38 cmp_a38 ib_a38 vdd 0 peak_detector
 
 vp_a40 sp_a40 0 sin(0.7 0.4 4g)
 vn_a40 sn_a40 0 sin(0.7 -0.4 4g)
 rp_a40 sp_a40 p_a40 50
 rn_a40 sn_a40 n_a40 50
 ib_a40 vdd ib_a40 10u
-xa40 p_a40 n_a40 ct 0 peak_a40 ref_a40 chk_a40 cmp_a40 ib_a40 vdd 0 peak_detector
+xa40 p_a40 n_a40 ct 0 vset peak_a40 ref_a40 chk_a40 cmp_a40 ib_a40 vdd 0 peak_detector
 
 vp_a42 sp_a42 0 sin(0.7 0.42 4g)
 vn_a42 sn_a42 0 sin(0.7 -0.42 4g)
 rp_a42 sp_a42 p_a42 50
 rn_a42 sn_a42 n_a42 50
 ib_a42 vdd ib_a42 10u
-xa42 p_a42 n_a42 ct 0 peak_a42 ref_a42 chk_a42 cmp_a42 ib_a42 vdd 0 peak_detector
+xa42 p_a42 n_a42 ct 0 vset peak_a42 ref_a42 chk_a42 cmp_a42 ib_a42 vdd 0 peak_detector
 
 .tran 5p 200n 0 5p
 

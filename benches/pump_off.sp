@@ -15,17 +15,17 @@ vcode0 code0 0 0
 voff enable_off 0 0
 xpfd_off ref fdiv up_off upb_off dn_off dnb_off wide_off wide_clear vdd 0 pfd
 xcp_off up_off upb_off dn_off dnb_off vctrl_off code1 code0 enable_off ibcp_off vdd 0 charge_pump
-xlf_off vctrl_off vtune_off clamp vmid_off vdd 0 loop_filter
+xlf_off vctrl_off vtune_off clamp vmidc_off vdd 0 loop_filter
 cvar_off vtune_off 0 1.8p
-xb_off ibcp_off ibdiv_off ibdet_off ibamp_off fixb_off cellb_off vmid_off vbv_off vdd 0 bias
+xb_off ibcp_off ibdiv_off ibdet_off ibamp_off fixb_off cellb_off vmid_off vmidc_off vbv_off vset_off vref_off good_off vdd vdd 0 bias
 
 * pump enabled, for contrast
 von enable_on 0 {vdd}
 xpfd_on ref fdiv up_on upb_on dn_on dnb_on wide_on wide_clear vdd 0 pfd
 xcp_on up_on upb_on dn_on dnb_on vctrl_on code1 code0 enable_on ibcp_on vdd 0 charge_pump
-xlf_on vctrl_on vtune_on clamp vmid_on vdd 0 loop_filter
+xlf_on vctrl_on vtune_on clamp vmidc_on vdd 0 loop_filter
 cvar_on vtune_on 0 1.8p
-xb_on ibcp_on ibdiv_on ibdet_on ibamp_on fixb_on cellb_on vmid_on vbv_on vdd 0 bias
+xb_on ibcp_on ibdiv_on ibdet_on ibamp_on fixb_on cellb_on vmid_on vmidc_on vbv_on vset_on vref_on good_on vdd vdd 0 bias
 
 * loads on the other bias outputs
 xldiv_off ibdiv_off ibdiv_off 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=1.45 as=2.175 pd=12.58 ps=18.87

@@ -43,8 +43,9 @@ def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=CORE_CURRENT, cor
         # give every node a DC path for the operating point; the varactor model keeps its
         # charge on an internal node, which 1e12 Ohm already discharges visibly
         ".option method=trap rshunt=1e15",
-        f"xvco outp outn ct vtune vbias_var {core_node} cell_bias fixed_bias {gm_pins} {band_pins} vcore vdd 0 vco",
+        f"xvco outp outn ct vtune vbias_var precharge {core_node} cell_bias fixed_bias {gm_pins} {band_pins} vcore vdd 0 vco",
         f"vsupply vdd 0 {vdd}",
+        "vprecharge precharge 0 0",
         f"vcore vcore 0 {vcore}",
         f"vtune vtune 0 dc {vtune} ac 0",
         f"vbias_var vbias_var 0 {VBIAS_VAR}",

@@ -1,5 +1,6 @@
 * bias generator
-.subckt bias ibias_cp ibias_div ibias_det ibias_amp fixed_bias cell_bias vmid vbias_var vdd vss
+.subckt bias ibias_cp ibias_div ibias_det ibias_amp fixed_bias cell_bias vmid vmid_clamp vbias_var vset vref ref_good
++ core_enable vdd vss
 
 * beta multiplier core
 xcorep1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA, low threshold leaves room above the NMOS diode at 1.71 V
@@ -68,4 +69,12 @@ xcpres cpr vss vss sky130_fd_pr__res_high_po w=1.41 l=183.05 $ 42.5 kOhm, 20 uA 
 xcpcomp cpg vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF dominant pole
 xcpout ibias_cp cpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA out, no cascode so its Vsd matches the pass device
 cw_cpr cpr vss 5f $ wire estimate
+* interim outputs, supply-ratioed until the bandgap reference is placed
+xclampfeed vmid vmid_clamp vss sky130_fd_pr__res_high_po w=5.73 l=1 $ near 100 Ohm, clamp feed
+xsettop vdd vset vss sky130_fd_pr__res_high_po w=0.35 l=294 $ 7 units of 40 kOhm
+xsetbot vset vss vss sky130_fd_pr__res_high_po w=0.35 l=84 $ 2 units, vset at 2/9 of vdd
+xreftop vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 1 unit
+xrefbot vref vss vss sky130_fd_pr__res_high_po w=0.35 l=84 $ 2 units, vref at 2/3 of vdd
+xgoodpull vdd ref_good vss sky130_fd_pr__res_high_po w=0.35 l=42 $ always good
+xenload vss core_enable vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load only
 .ends bias

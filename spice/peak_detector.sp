@@ -1,5 +1,5 @@
 * peak detector
-.subckt peak_detector outp outn ct sel_check peak reference check cmp_ref ibias vdd vss
+.subckt peak_detector outp outn ct sel_check vset peak reference check cmp_ref ibias vdd vss
 
 * bias mirror
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38 $ 10 uA in, 0.5 uA a finger
@@ -99,4 +99,5 @@ cw_gref gref vss 3f
 cw_gchk gchk vss 3f
 cw_sense sense vss 5f
 cw_oa oa vss 2f
+xvsetload vss vset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ interim gate load, vset not used yet
 .ends peak_detector
