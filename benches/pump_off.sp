@@ -1,4 +1,4 @@
-* Pump held off while the loop is clamped to vmid, frequency error at the PFD
+* Clamp closing on vctrl at 0.2 V with the pump disabled and a frequency error at the PFD
 vsup vdd 0 {vdd}
 
 * reference 125 MHz and feedback 135 MHz through 100 Ohm
@@ -7,7 +7,10 @@ rref sref ref 100
 vfd sfd 0 pulse(0 {vdd} 1.3n 50p 50p 3.654n 7.407n)
 rfd sfd fdiv 100
 vclr wide_clear 0 0
-vclamp clamp 0 {vdd}
+
+* clamp closes at 10 ns with a gate-like edge
+vclamp sclamp 0 pwl(0 0 10n 0 10.1n {vdd})
+rclamp sclamp clamp 100
 vcode1 code1 0 {vdd}
 vcode0 code0 0 0
 
@@ -19,34 +22,39 @@ xlf_off vctrl_off vtune_off clamp vmidc_off vdd 0 loop_filter
 cvar_off vtune_off 0 1.8p
 xb_off ibcp_off ibdiv_off ibdet_off ibamp_off fixb_off cellb_off vmid_off vmidc_off vbv_off vset_off vref_off good_off vdd vdd 0 bias
 
-* pump enabled, for contrast
-von enable_on 0 {vdd}
-xpfd_on ref fdiv up_on upb_on dn_on dnb_on wide_on wide_clear vdd 0 pfd
-xcp_on up_on upb_on dn_on dnb_on vctrl_on code1 code0 enable_on ibcp_on vdd 0 charge_pump
-xlf_on vctrl_on vtune_on clamp vmidc_on vdd 0 loop_filter
-cvar_on vtune_on 0 1.8p
-xb_on ibcp_on ibdiv_on ibdet_on ibamp_on fixb_on cellb_on vmid_on vmidc_on vbv_on vset_on vref_on good_on vdd vdd 0 bias
-
 * loads on the other bias outputs
 xldiv_off ibdiv_off ibdiv_off 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=1.45 as=2.175 pd=12.58 ps=18.87
-xldiv_on ibdiv_on ibdiv_on 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=1.45 as=2.175 pd=12.58 ps=18.87
 
-.tran 10p 200n
+* Keep the step at 50 ps or less. With no limit, the run stops with too small a time step at
+* the reference edge near 549 ns.
+.tran 10p 2.5u 0 50p
 .options method=gear maxord=2
-.meas tran vmid0_off find v(vmid_off) at=0.5n
-.meas tran vmid0_on find v(vmid_on) at=0.5n
-.meas tran dev_off_max max par('abs(v(vctrl_off) - v(vmid_off))') from=2n to=200n
+
+* start with the filter and the varactor's node at 0.2 V
+.ic v(vctrl_off)=0.2 v(xlf_off.zero)=0.2 v(vtune_off)=0.2
+
+* clamp output and reference while the clamp pulls the filter up
+.meas tran vmidc0_off find v(vmidc_off) at=9n
+.meas tran vmid0_off find v(vmid_off) at=9n
+.meas tran vmidc_max max v(vmidc_off) from=10n to=2.5u
+.meas tran vmidc_min min v(vmidc_off) from=10n to=2.5u
+.meas tran vmid_dev_mv param='1000*max(vmidc_max - vmidc0_off, vmidc0_off - vmidc_min)'
+.meas tran vmid_max max v(vmid_off) from=10n to=2.5u
+.meas tran vmid_min min v(vmid_off) from=10n to=2.5u
+.meas tran vmid_ref_dev_mv param='1000*max(vmid_max - vmid0_off, vmid0_off - vmid_min)'
+.meas tran vmidc_late_max max v(vmidc_off) from=0.5u to=2.5u
+.meas tran vmidc_late_min min v(vmidc_off) from=0.5u to=2.5u
+.meas tran vmid_dev_late_mv param='1000*max(vmidc_late_max - vmidc0_off, vmidc0_off - vmidc_late_min)'
+
+* vctrl against vmid once settled, pump disabled
+.meas tran dev_off_max max par('abs(v(vctrl_off) - v(vmid_off))') from=2u to=2.5u
 .meas tran vctrl_dev_mv param='1000*dev_off_max'
-.meas tran vmax_off max v(vctrl_off) from=2n to=200n
-.meas tran vmin_off min v(vctrl_off) from=2n to=200n
+.meas tran vmax_off max v(vctrl_off) from=2u to=2.5u
+.meas tran vmin_off min v(vctrl_off) from=2u to=2.5u
 .meas tran vctrl_drift_mv param='1000*max(vmax_off - vmid0_off, vmid0_off - vmin_off)'
-.meas tran avg_off avg v(vctrl_off) from=2n to=200n
+.meas tran avg_off avg v(vctrl_off) from=2u to=2.5u
 .meas tran vctrl_mean_mv param='1000*(avg_off - vmid0_off)'
-.meas tran dev_on_max max par('abs(v(vctrl_on) - v(vmid_on))') from=2n to=200n
-.meas tran vctrl_dev_on_mv param='1000*dev_on_max'
-.meas tran vmax_on max v(vctrl_on) from=2n to=200n
-.meas tran vmin_on min v(vctrl_on) from=2n to=200n
-.meas tran vctrl_drift_on_mv param='1000*max(vmax_on - vmid0_on, vmid0_on - vmin_on)'
+
 .control
 set num_threads=1
 .endc
