@@ -2,11 +2,11 @@
 * The oscillator is replaced for this bench only by the core's tail device (lvt,
 * 400/0.5 in 100 fingers) into ct, a behavioural conversion of tail current to
 * differential amplitude, (2/pi)*330 ohm with the tank's 0.88 ns envelope time constant,
-* and a linear detector of 0.39 V per volt of differential amplitude with the hold
+* and a linear detector of 0.77 V per volt of differential amplitude with the hold
 * capacitor's 12.9 ns pole, both from the detector bench at tt.
 .option method=trap
 .param rp = 330
-.param kdet = 0.39
+.param kdet = 0.77
 vdd vdd 0 {vdd}
 vcore vcore 0 {vcore}
 vct ct 0 0.7

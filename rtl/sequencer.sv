@@ -60,6 +60,7 @@ module sequencer #(
         CHECK_SETTLE,
         CHECK_STROBE,
         CHECK_RESULT,
+        GATE_SETTLE,
         BAND_SEARCH,
         LOCK,
         HALT
@@ -163,11 +164,19 @@ module sequencer #(
                         calibration_failure <= 1'b1;
                         state               <= HALT;
                     end else if (search_band) begin
-                        state <= BAND_SEARCH;
+                        timer <= {bias_wait, 4'd0};
+                        state <= GATE_SETTLE;
                     end else begin
                         band_complete <= 1'b1;
                         state         <= LOCK;
                     end
+
+                // Wait the bias wait again before counting, because the varactor gates' mean level
+                // moves as the oscillation builds and recovers through their bias resistors in
+                // about 4.5 us, which leaves the frequency up to 100 MHz high meanwhile
+                GATE_SETTLE:
+                    if (timer != 0) timer <= timer - 16'd1;
+                    else            state <= BAND_SEARCH;
 
                 BAND_SEARCH:
                     if (band_done) begin

@@ -40,12 +40,19 @@ xdetcas ibias_det vbpc dets vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.
 xampsrc amps vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a unit
 xampcas ibias_amp vbpc amps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
+* quiet gate for the core and cell sinks
+* The replicas mirror these sinks 100 and 10 times into the tank's tails, and the tail's noise
+* reaches the varactor through the tank's common mode. The beta multiplier's noise at vbn is
+* therefore filtered at 160 kHz before the two sinks; the gate draws no current, so vbnq holds vbn.
+xqfr vbn vbnq vss sky130_fd_pr__res_high_po w=0.35 l=321.4 $ 300 kOhm
+xqfc vbnq vss sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6 $ 3.3 pF, 1 us, settled well within the bias wait
+
 * core tail replica 28 uA, sunk, off while core_enable is low
-xfixsrc fixs vbn vss vss sky130_fd_pr__nfet_01v8 w=13.58 l=1 nf=7 ad=2.25 as=2.25 pd=17.84 ps=17.84 $ 1.4 units, trimmed for the Vds offset from the diode
+xfixsrc fixs vbnq vss vss sky130_fd_pr__nfet_01v8 w=13.58 l=1 nf=7 ad=2.25 as=2.25 pd=17.84 ps=17.84 $ 1.4 units, trimmed for the Vds offset from the diode
 xfixcas fixed_bias vbnce fixs vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ cascode, node near 0.7 V
 
 * Gm cell replica 60 uA, sunk, off while core_enable is low
-xcelsrc cels vbn vss vss sky130_fd_pr__nfet_01v8 w=29.19 l=1 nf=15 ad=4.515 as=4.515 pd=35.78 ps=35.78 $ three units, trimmed for the Vds offset from the diode
+xcelsrc cels vbnq vss vss sky130_fd_pr__nfet_01v8 w=29.19 l=1 nf=15 ad=4.515 as=4.515 pd=35.78 ps=35.78 $ three units, trimmed for the Vds offset from the diode
 xcelcas cell_bias vbnce cels vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ cascode, node near 0.7 V
 
 * core enable gates the sinks' cascodes
@@ -106,12 +113,12 @@ cw_bgon bgon vss 5f $ wire estimate
 * reference string
 * The string is fed from the top, so each tap is the string current times the resistance below it.
 * vbias_var - vmid = vmid * Rvar / (Rset + Rref + Rmid). To change the offset, scale xstrvar's
-* resistance (0.41 kOhm head plus 471 Ohm per um of length) by the new offset over 0.4 V. The taps below it do not move.
+* resistance (0.41 kOhm head plus 471 Ohm per um of length) by the new offset over 0.3 V. The taps below it do not move.
 xbgps tvar bgg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ eight masters, 46 uA, so the taps charge their filters within a microsecond; 0.45 V headroom at 1.71 V
 xstrset tset vss vss sky130_fd_pr__res_high_po w=0.69 l=16.77 $ vset 0.4 V
 xstrref tref tset vss sky130_fd_pr__res_high_po w=0.69 l=14.53 $ vref 0.75 V
 xstrmid tmid tref vss sky130_fd_pr__res_high_po w=0.69 l=3.36 $ vmid 0.85 V
-xstrvar tvar tmid vss sky130_fd_pr__res_high_po w=0.69 l=16.77 $ vbias_var, 0.4 V above vmid
+xstrvar tvar tmid vss sky130_fd_pr__res_high_po w=0.69 l=12.36 $ vbias_var 0.3 V above vmid, where the tuning rows hold at every corner
 cw_tvar tvar vss 5f $ wire estimate
 
 * output filters, two poles near 100 kHz

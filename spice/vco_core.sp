@@ -13,70 +13,70 @@ xpair_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 a
 xtail ct core_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=100 ad=58 as=59.16 pd=429 ps=437.6
 * one 4 um finger, 28 uA
 xfixed fixed_bias fixed_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* one 6 um finger, 40 uA
-xcell_ref cell_bias cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* two 4 um fingers, 60 uA
+xcell_ref cell_bias cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * wire estimate
 cw_ct ct vss 10f
 
 * Gm cell 0
-* ten 6 um replica fingers for 0.4 mA
-xcell_tail0 cell_tail0 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-* drain-side switch, about 30 mV drop at 0.4 mA
-xcell_switch0 ct cell_off0 cell_tail0 vcore sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* a seventh of the core pair, as the tail
-xcell_pair_p0 outp outn cell_foot0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* twenty 4 um replica fingers for 0.6 mA
+xcell_tail0 cell_tail0 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* drain-side switch, about 30 mV drop at 0.6 mA
+xcell_switch0 ct cell_off0 cell_tail0 vcore sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* the core pair scaled by 0.6/2.8, as the tail
+xcell_pair_p0 outp outn cell_foot0 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 * matches xcell_pair_p0
-xcell_pair_n0 outn outp cell_foot0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* footer of about 50 Ohm, open when off so the segment's sources float
-xcell_foot0 cell_foot0 gm_en0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcell_pair_n0 outn outp cell_foot0 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+* footer of about 35 Ohm, open when off so the segment's sources float
+xcell_foot0 cell_foot0 gm_en0 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * static control, minimum drive
 xcell_inv_p0 cell_off0 gm_en0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * static control, minimum drive
 xcell_inv_n0 cell_off0 gm_en0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Gm cell 1
-* ten 6 um replica fingers for 0.4 mA
-xcell_tail1 cell_tail1 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-* drain-side switch, about 30 mV drop at 0.4 mA
-xcell_switch1 ct cell_off1 cell_tail1 vcore sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* a seventh of the core pair, as the tail
-xcell_pair_p1 outp outn cell_foot1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* twenty 4 um replica fingers for 0.6 mA
+xcell_tail1 cell_tail1 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* drain-side switch, about 30 mV drop at 0.6 mA
+xcell_switch1 ct cell_off1 cell_tail1 vcore sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* the core pair scaled by 0.6/2.8, as the tail
+xcell_pair_p1 outp outn cell_foot1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 * matches xcell_pair_p1
-xcell_pair_n1 outn outp cell_foot1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* footer of about 50 Ohm, open when off so the segment's sources float
-xcell_foot1 cell_foot1 gm_en1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcell_pair_n1 outn outp cell_foot1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+* footer of about 35 Ohm, open when off so the segment's sources float
+xcell_foot1 cell_foot1 gm_en1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * static control, minimum drive
 xcell_inv_p1 cell_off1 gm_en1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * static control, minimum drive
 xcell_inv_n1 cell_off1 gm_en1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Gm cell 2
-* ten 6 um replica fingers for 0.4 mA
-xcell_tail2 cell_tail2 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-* drain-side switch, about 30 mV drop at 0.4 mA
-xcell_switch2 ct cell_off2 cell_tail2 vcore sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* a seventh of the core pair, as the tail
-xcell_pair_p2 outp outn cell_foot2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* twenty 4 um replica fingers for 0.6 mA
+xcell_tail2 cell_tail2 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* drain-side switch, about 30 mV drop at 0.6 mA
+xcell_switch2 ct cell_off2 cell_tail2 vcore sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* the core pair scaled by 0.6/2.8, as the tail
+xcell_pair_p2 outp outn cell_foot2 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 * matches xcell_pair_p2
-xcell_pair_n2 outn outp cell_foot2 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* footer of about 50 Ohm, open when off so the segment's sources float
-xcell_foot2 cell_foot2 gm_en2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcell_pair_n2 outn outp cell_foot2 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+* footer of about 35 Ohm, open when off so the segment's sources float
+xcell_foot2 cell_foot2 gm_en2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * static control, minimum drive
 xcell_inv_p2 cell_off2 gm_en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * static control, minimum drive
 xcell_inv_n2 cell_off2 gm_en2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Gm cell 3
-* ten 6 um replica fingers for 0.4 mA
-xcell_tail3 cell_tail3 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
-* drain-side switch, about 30 mV drop at 0.4 mA
-xcell_switch3 ct cell_off3 cell_tail3 vcore sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* a seventh of the core pair, as the tail
-xcell_pair_p3 outp outn cell_foot3 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* twenty 4 um replica fingers for 0.6 mA
+xcell_tail3 cell_tail3 cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* drain-side switch, about 30 mV drop at 0.6 mA
+xcell_switch3 ct cell_off3 cell_tail3 vcore sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* the core pair scaled by 0.6/2.8, as the tail
+xcell_pair_p3 outp outn cell_foot3 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 * matches xcell_pair_p3
-xcell_pair_n3 outn outp cell_foot3 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* footer of about 50 Ohm, open when off so the segment's sources float
-xcell_foot3 cell_foot3 gm_en3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcell_pair_n3 outn outp cell_foot3 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+* footer of about 35 Ohm, open when off so the segment's sources float
+xcell_foot3 cell_foot3 gm_en3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * static control, minimum drive
 xcell_inv_p3 cell_off3 gm_en3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * static control, minimum drive
@@ -135,8 +135,8 @@ xbank_inv_n2 band_off2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 a
 xbank_cap_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1
 * matches xbank_cap_p3
 xbank_cap_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1
-* Q near 25 at 4 GHz with its pair of capacitors
-xbank_switch3 bank_p3 band3 bank_n3 vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+* Q near 50 at 4 GHz with its pair of capacitors, because the Gm search runs with this bit on
+xbank_switch3 bank_p3 band3 bank_n3 vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.2
 * about 20 kOhm, reverse-biases the junctions while off
 xbank_bias_p3 bank_p3 band_off3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * matches xbank_bias_p3
@@ -147,8 +147,8 @@ xbank_inv_p3 band_off3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xbank_inv_n3 band_off3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fixed tank capacitance
-* 0.31 pF, sets the top band near 4.45 GHz and leaves room for extracted wiring
-xpad outp outn sky130_fd_pr__cap_mim_m3_1 w=12.45 l=12.45 mf=1
+* 0.23 pF, sets the top band near 4.35 GHz and leaves room for extracted wiring
+xpad outp outn sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mf=1
 
 * wire estimate
 cw_outp outp vss 8f

@@ -171,10 +171,16 @@ async def bring_up(dut, plant, timing=None, writes=()):
     RUNNING.append(closure)
     closure.keep = True
     await closure.start()
+
+    # Wait out the logic's two-flip-flop reset release, which would swallow an earlier write
+    await ClockCycles(dut.ref_in, 3)
     if timing is not None:
-        await closure.write("timing", timing)
+        writes = [("timing", timing), *writes]
     for name, value in writes:
         await closure.write(name, value)
+        readback = await closure.read(name)
+        if readback != value:
+            raise AssertionError(f"register {name} reads 0x{readback:x} after writing 0x{value:x}")
     return closure
 
 

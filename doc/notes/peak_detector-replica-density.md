@@ -5,3 +5,5 @@ The followers conduct only near the crests of the tank swing, so at their mean c
 A replica wider than the followers (5 um against 4 um) moved the result by 13 mV instead of the expected 6 mV, because the two widths fall in different model bins. The replicas now use the followers' exact geometry, and the density ratio is set by the sink currents.
 
 At eight times the followers' mean density the detector bench at tt gave -0.4, -1.4 and -3.4% at -40, 27 and 125 C, because the crest current reaches moderate inversion. Seven times (3.5 uA against 1 uA shared by both followers) gives +1.2, +0.4 and -1.2%.
+
+The differential detector keeps identical geometry for every follower, trough diode and replica (16 um in 4 um fingers, L = 0.5 um), so the density ratios are still set by the sink currents. The reference replica runs at four times a crest follower's mean density and the trough replica at six times a trough diode's, chosen for a flat temperature characteristic (see the corner-tracking note).
