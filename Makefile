@@ -3,7 +3,7 @@
 CONFIG := signoff/alktankclock.toml
 PYTHON ?= python3
 
-.PHONY: all lock plot development test pytest signoff rtl clean
+.PHONY: all lock plot noise-plot development crossings test pytest signoff rtl clean
 
 all: lock
 
@@ -19,6 +19,17 @@ development:
 # Lock transient plot from the last typical-corner lock run
 plot:
 	$(PYTHON) benches/plot_lock.py build/signoff/alktankclock.sim.loop/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
+
+# Phase noise by source from a typical-corner model run
+noise-plot:
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) benches/plot_phase_noise.py build/signoff/alktankclock.sim.model/spec/model/tt/noise_spectra.csv doc/phase_noise.png
+
+# Each block's shortest bench at the corner crossings, outside CI (results go in doc/crossings.md)
+CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := pfd pump pump_off bias vco detector comparator amplifier amplitude_loop div2_range div_chain tspc_speed
+crossings: rtl
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8
 
 # Lock detector for the co-simulation
 rtl: build/rtl/lock_detector.vvp

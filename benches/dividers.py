@@ -20,6 +20,9 @@ OUTPUT_LOAD = "100f"
 FDIV_LOAD = "10f"
 STEPS_PER_CYCLE = 50
 RANGE_GHZ = (3.3, 4.0, 4.8)
+# 0.9 times the set amplitude of 800 mV differential peak
+LOW_PEAK = 0.36
+LOW_GHZ = (3.3, 3.6, 4.0, 4.4, 4.8)
 CHAIN_GHZ = 4.0
 CHAIN_STOP = 40e-9
 TSPC_GHZ = (2.0, 2.5, 3.0, 3.5, 4.0)
@@ -28,20 +31,33 @@ CML_PEAK = 0.2
 SUPPLIES = ("div2", "out", "fb", "tspc")
 
 
-def tank_source(frequency):
+def tank_source(frequency, peak=TANK_PEAK):
     """Differential tank sine through the source resistors, onto inp and inn."""
-    return (f"vtank_p tank_p 0 sin({TANK_COMMON} {TANK_PEAK} {frequency:g} 0 0 0)\n"
-            f"vtank_n tank_n 0 sin({TANK_COMMON} {TANK_PEAK} {frequency:g} 0 0 180)\n"
+    return (f"vtank_p tank_p 0 sin({TANK_COMMON} {peak:g} {frequency:g} 0 0 0)\n"
+            f"vtank_n tank_n 0 sin({TANK_COMMON} {peak:g} {frequency:g} 0 0 180)\n"
             f"rsrc_p tank_p inp {SOURCE_OHMS}\n"
             f"rsrc_n tank_n inn {SOURCE_OHMS}\n")
 
 
-def chain(corner, frequency):
+def bias_block(corner):
+    """The bias block feeding the divider, its other outputs loaded."""
+    return (f"vdd_bias vdd_bias 0 {corner['vdd']:g}\n"
+            f"vcore vcore 0 {corner['vcore']:g}\n"
+            "xbias ibias_cp ibias ibias_det ibias_amp fixed_bias cell_bias vmid vmid_clamp vbias_var vset vref ref_good\n"
+            "+ vdd_bias vdd_bias 0 bias\n"
+            "xload_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16\n"
+            "xload_det ibias_det ibias_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+            "xload_amp ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38\n"
+            "xload_fix fixed_bias fixed_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32\n"
+            "xload_cel cell_bias cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32\n")
+
+
+def chain(corner, frequency, peak=TANK_PEAK, real_bias=False):
     """Divider, both converters and the TSPC divider as placed in the product."""
     supplies = "".join(f"vdd_{name} vdd_{name} 0 {corner['vdd']:g}\n" for name in SUPPLIES)
-    return (supplies + tank_source(frequency)
-            + "ibias vdd_div2 ibias 100u\n"
-            "xdiv2 inp inn i_p i_n q_p q_n ibias vdd_div2 0 div2_cml\n"
+    bias = bias_block(corner) if real_bias else "ibias vdd_div2 ibias 100u\n"
+    return (supplies + tank_source(frequency, peak) + bias
+            + "xdiv2 inp inn i_p i_n q_p q_n ibias vdd_div2 0 div2_cml\n"
             "xbuf_out i_p i_n clk_out_p clk_out_n vdd_out 0 cml_to_cmos\n"
             f"cload_p clk_out_p 0 {OUTPUT_LOAD}\n"
             f"cload_n clk_out_n 0 {OUTPUT_LOAD}\n"
@@ -127,6 +143,28 @@ def run_range(corner):
     print(f"range_failures = {failures}")
 
 
+def run_range_low(corner):
+    """Division at 0.9 times the set amplitude from 3.3 to 4.8 GHz, fed by the bias block."""
+    failures = 0
+    for ghz in LOW_GHZ:
+        frequency = ghz * 1e9
+        label = f"{ghz:.1f}".replace(".", "p")
+        stop = 4e-9 + 40 / frequency
+        data = simulate(corner, f"low_{label}", chain(corner, frequency, LOW_PEAK, real_bias=True), frequency, stop)
+        time = data["time"]
+        start = stop - 30 / frequency
+        out = safe_frequency(time, data["v(i_p)"] - data["v(i_n)"], 0.0, start)
+        quadrature = safe_frequency(time, data["v(q_p)"] - data["v(q_n)"], 0.0, start)
+        divides = int(abs(200 * out / frequency - 100) < 1 and abs(200 * quadrature / frequency - 100) < 1)
+        failures += 1 - divides
+        swing = np.max(data["v(i_p)"][time >= start] - data["v(i_n)"][time >= start])
+        print(f"  {ghz:.1f} GHz in at {LOW_PEAK * 1e3:.0f} mV a side: I {out / 1e9:.4f} GHz, "
+              f"Q {quadrature / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV peak", flush=True)
+        print(f"low_divides_{label} = {divides}")
+        print(f"low_swing_{label}_mv = {swing * 1e3:.1f}")
+    print(f"range_low_amplitude_failures = {failures}")
+
+
 def run_chain(corner):
     """Tank sine to fdiv, with power per block."""
     frequency = CHAIN_GHZ * 1e9
@@ -201,12 +239,12 @@ def run_tspc(corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("range", "chain", "tspc"))
+    parser.add_argument("mode", choices=("range", "range_low", "chain", "tspc"))
     mode = parser.parse_args().mode
     corner = ngspice.corner()
     print(f"dividers bench, {mode}, at {corner['name']}", flush=True)
     try:
-        {"range": run_range, "chain": run_chain, "tspc": run_tspc}[mode](corner)
+        {"range": run_range, "range_low": run_range_low, "chain": run_chain, "tspc": run_tspc}[mode](corner)
     except (ngspice.SimulationError, waveform.MeasurementError) as error:
         print(f"dividers bench failed: {error}", file=sys.stderr)
         return 1

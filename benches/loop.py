@@ -14,6 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model import corner as model_corner  # noqa: E402
+from model.fits import FitError  # noqa: E402
+from model.loop import ModelError, phase_step  # noqa: E402
 from pll import ngspice, waveform  # noqa: E402
 
 REFERENCE_HZ = 125e6
@@ -22,15 +25,24 @@ DIVIDER = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDER
 VMID = 0.85
 VOLTAGE_TOLERANCE = 0.010
+LOCK_VOLTAGE_TRIALS = 8
 PHASE_STEP = 1e-9
+STEP_TOLERANCE = 0.1
+PLACEMENT_RUNS = 3
 STEP = 5e-12
 TRIAL_STOP = 12e-9
-PRESET_STOP = 40e-9
+# vtune dips as the oscillation starts and C1 pulls it back over about 30 ns. With the pump
+# started at 20 ns the loop began 20 mV below its lock voltage, about 17 MHz slow, so the
+# first reference edge of the step now comes after 80 ns.
+PUMP_START = 80e-9
+PRESET_STOP = 100e-9
 SET_AMPLITUDE = 0.8
 # Pump code 1 (240 uA): with the measured Kvco of about 770 MHz/V and C3 of about 2.2 pF the exact
 # ladder gives 3.4 MHz and 61 degrees at tt, where code 2 (320 uA) would give 4.4 MHz
 ICP_CODE = 1
 GATES = ("xpll.xvco.xvaractor.gate_p", "xpll.xvco.xvaractor.gate_n")
+VARACTOR_WELLS = ("xpll.xvco.xvaractor.xvar_p.p2", "xpll.xvco.xvaractor.xvar_n.p2")   # inside the kit's model
+GATE_OFFSET = 0.4   # vbias_var above vmid, a starting guess only
 
 # Cut points of the development runs: everything from this block on is behavioural
 CUTS = ("vco", "div2", "buffer", "div16")
@@ -165,6 +177,13 @@ class Deck:
             "ikick xpll.outn xpll.outp pulse(0 1m 10p 10p 10p 100p 1)",
             f".ic v(xpll.vctrl)={vtune:.4f} v(xpll.vtune)={vtune:.4f} v(xpll.xfilter.zero)={vtune:.4f}",
             "" if self.gate_preset is None else " ".join([".ic"] + [f"v({node})={self.gate_preset:.4f}" for node in GATES]),
+            # The kit's varactor evaluates a cosh that overflows in the operating point's first
+            # Newton steps from ground, so its gates and internal nodes start near their levels.
+            " ".join([".nodeset"] + [f"v({node})={VMID + GATE_OFFSET:.3f}" for node in GATES]
+                     + [f"v({node})={vtune:.4f}" for node in VARACTOR_WELLS]),
+            # The PFD's reset latches start low; at ff_cold the operating point otherwise searched for
+            # over 13 CPU minutes on one 12 ns trial
+            ".nodeset v(xpll.xpfd.rq)=0 v(xpll.xpfd.vq)=0",
             self.logic(enable_at) if self.logic else "",
             # The kit's varactor keeps its charge on an internal node. With the gates preset, the operating
             # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. reltol
@@ -239,7 +258,7 @@ def presets(deck):
     # Secant search on the measured vtune; the lock voltage is where C1 settles, so it is also the preset
     points = [(tried[band][1], tried[band][0])]
     vtune = VMID + (0.05 if tried[band][0] < TARGET_HZ else -0.05)
-    for attempt in range(6):
+    for attempt in range(LOCK_VOLTAGE_TRIALS):
         frequency, _, measured = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune)
         points.append((measured, frequency))
         (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -249,7 +268,7 @@ def presets(deck):
         if abs(estimate - vtune) < 0.2 * VOLTAGE_TOLERANCE:
             return gm_code, band, vtune
         vtune = float(np.clip(estimate, 0.2, deck.corner["vdd"] - 0.2))
-    raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after six trials")
+    raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after {LOCK_VOLTAGE_TRIALS} trials")
 
 
 def run(cut, cycles):
@@ -264,14 +283,23 @@ def run(cut, cycles):
     data, _ = deck.simulate("preset", ["v(fdiv)"], PRESET_STOP, band=band, gm_code=gm_code, vtune=vtune,
                             ref_delay=1e-9, enable_at=1.0)
     edges = waveform.crossings(data["time"], data["v(fdiv)"], corner["vdd"] / 2, "rise")
-    edges = edges[edges > PRESET_STOP / 2]
+    edges = edges[edges > PUMP_START]
     if edges.size < 2:
         raise ngspice.SimulationError("the divider gave fewer than two edges in the preset run")
-    first = edges[0] - PHASE_STEP
-    ref_delay = first - 25e-12 - np.floor((first - 25e-12) / PERIOD) * PERIOD
-    enable_at = first - PERIOD / 2
-    stop = first + cycles * PERIOD + 0.5e-9
-    print(f"  divider edge at {edges[0] * 1e9:.3f} ns, pump enabled at {enable_at * 1e9:.3f} ns, stop {stop * 1e9:.1f} ns", flush=True)
+    timing = placement(edges[0] - PHASE_STEP, cycles)
+
+    # Move the reference by what the loop deck's own first cycle shows. The pump's start and
+    # the extra reference pulse move the first divider edge against the preset run's (by 0.5 ns
+    # at ss_hot), so the first cycle is run again in the loop's deck until its error is the step.
+    for attempt in range(PLACEMENT_RUNS):
+        first_error = first_cycle(deck, f"placement{attempt}", band, gm_code, vtune, timing)
+        print(f"  placement run {attempt}: first error {first_error * 1e12:.0f} ps", flush=True)
+        if abs(first_error - PHASE_STEP) < 0.02 * PHASE_STEP:
+            break
+        timing = placement(timing["first"] - (PHASE_STEP - first_error), cycles)
+    ref_delay, enable_at, stop = timing["ref_delay"], timing["enable_at"], timing["stop"]
+    print(f"  reference edge at {timing['first'] * 1e9:.3f} ns, pump enabled at {enable_at * 1e9:.3f} ns, "
+          f"stop {stop * 1e9:.1f} ns", flush=True)
 
     # Whole run
     vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "i(vvcore)"]
@@ -316,7 +344,56 @@ def run(cut, cycles):
     print(f"transistors = {transistors(deck_text(deck))}")
     print(f"wall_min = {wall / 60:.2f}")
     print(f"cpu_min = {cpu / 60:.2f}")
+    first_error = errors[0]
+    print(f"first_error_ps = {first_error * 1e12:.1f}")
+
+    # The step that the model is compared on must be the one that was run
+    if abs(first_error - PHASE_STEP) > STEP_TOLERANCE * PHASE_STEP:
+        raise ngspice.SimulationError(f"the first cycle's error is {first_error * 1e12:.0f} ps, not within "
+                                      f"{STEP_TOLERANCE * 100:.0f}% of the {PHASE_STEP * 1e12:.0f} ps step")
+
+    # The model's own 1 ns step from the blocks measured at this corner, on the same band
+    if cut is None:
+        params, _, _ = model_corner.characterise(corner)
+        modelled = phase_step(params, corner["temp"], PHASE_STEP, cycles, band=band)
+        difference = model_difference(modelled, errors, PHASE_STEP)
+        np.savetxt(corner["dir"] / "model_cycles.csv", np.column_stack([np.arange(cycles), errors, modelled]),
+                   delimiter=",", header="cycle,transistor_error_s,model_error_s", comments="", fmt=["%d", "%.6e", "%.6e"])
+        print(f"  model phase error by cycle (ps): {np.array2string(modelled[::10] * 1e12, precision=1)}")
+        print("# model_error_pct: largest difference of the model's phase error from the transistors', share of the step")
+        print(f"model_error_pct = {difference * 100:.2f}")
     return 0
+
+
+def placement(first, cycles):
+    """Reference delay, pump enable and stop for a first reference edge at first."""
+    ref_delay = first - 25e-12 - np.floor((first - 25e-12) / PERIOD) * PERIOD
+    return {"first": first, "ref_delay": ref_delay, "enable_at": first - PERIOD / 2,
+            "stop": first + cycles * PERIOD + 0.5e-9}
+
+
+def first_cycle(deck, name, band, gm_code, vtune, timing):
+    """Phase error of the first reference cycle in the loop's own deck."""
+    stop = timing["first"] + PHASE_STEP + 2e-9
+    data, _ = deck.simulate(name, ["v(ref_in)", "v(fdiv)"], stop, band=band, gm_code=gm_code, vtune=vtune,
+                            ref_delay=timing["ref_delay"], enable_at=timing["enable_at"])
+    threshold = deck.corner["vdd"] / 2
+    reference = waveform.crossings(data["time"], data["v(ref_in)"], threshold, "rise")
+    reference = reference[reference > timing["enable_at"]][:1]
+    feedback = waveform.crossings(data["time"], data["v(fdiv)"], threshold, "rise")
+    if reference.size == 0 or feedback.size == 0:
+        raise ngspice.SimulationError(f"{name}: no reference or divider edge after the pump's start")
+    return float(waveform.phase_errors(reference, feedback)[0])
+
+
+def model_difference(model, transistors, step):
+    """Largest difference of the model's errors from the transistors', as a share of the step."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if model.shape != transistors.shape or model.size == 0:
+        raise waveform.MeasurementError("the model and the transistors ran different numbers of cycles")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise waveform.MeasurementError("a phase error is not finite")
+    return float(np.max(np.abs(model - transistors)) / abs(step))
 
 
 def deck_text(deck):
@@ -346,7 +423,7 @@ def main():
     args = parser.parse_args()
     try:
         raise SystemExit(run(args.behavioural_from, args.cycles))
-    except (ngspice.SimulationError, waveform.MeasurementError) as error:
+    except (ngspice.SimulationError, waveform.MeasurementError, FitError, ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         raise SystemExit(1)
 

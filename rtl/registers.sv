@@ -36,8 +36,8 @@ module registers (
     localparam logic [2:0] CODES         = 3'd6;
     localparam logic [2:0] TIMING        = 3'd7;
 
-    // Bias wait in units of 16 reference cycles (94 is 12.0 us)
-    localparam logic [11:0] BIAS_WAIT_DEFAULT = 12'd94;
+    // Bias wait in units of 16 reference cycles (63 is 8.06 us, over the 6 us that the references take to settle after reference good at ss_hot)
+    localparam logic [11:0] BIAS_WAIT_DEFAULT = 12'd63;
     localparam logic [3:0]  DETECTOR_WAIT_DEFAULT = 4'd8;
 
     // The lock detector's counts are fixed in its RTL, so register 4 only reports them

@@ -63,10 +63,19 @@ cw_pout pout vss 5f $ wire estimate
 cw_nout nout vss 5f $ wire estimate
 
 * steering switches
-xsupv vctrl upb pout vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ under 60 mV at 400 uA and 1.71 V
+xsupv upv upb pout vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ under 60 mV at 400 uA and 1.71 V
 xsupd dummy up pout vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as its twin
-xsdnv vctrl dn nout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ under 60 mV at 400 uA and 1.71 V
+xsdnv dnv dn nout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ under 60 mV at 400 uA and 1.71 V
 xsdnd dummy dnb nout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as its twin
+
+* output isolation while disabled
+* With the sources off the steering switches still follow the PFD, and their gate overlap and
+* the charge on pout and nout kicked vctrl by 9 to 12 mV against the clamp. These series
+* switches open the output while enable is low; in operation they are static and only add a drop.
+xisup vctrl enb upv vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ as the steering switch, 60 mV at 400 uA
+xisdn vctrl enn dnv vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ as the steering switch
+cw_upv upv vss 3f $ wire estimate
+cw_dnv dnv vss 3f $ wire estimate
 
 * replica buffer holds dummy at vctrl
 xbuft buft ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail

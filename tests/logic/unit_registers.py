@@ -4,7 +4,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
-RESET_VALUES = {0: 0x0003, 1: 0x0008, 2: 0x0000, 3: 0x0001, 4: 0x1210, 7: 0x05E8}
+RESET_VALUES = {0: 0x0003, 1: 0x0008, 2: 0x0000, 3: 0x0001, 4: 0x1210, 7: 0x03F8}
 
 
 async def start(dut):
@@ -47,7 +47,7 @@ async def reset_values(dut):
         assert read_value == value
     assert int(dut.enable.value) == 1 and int(dut.auto_calibration.value) == 1
     assert int(dut.recalibrate.value) == 0 and int(dut.icp_code.value) == 1
-    assert int(dut.bias_wait.value) == 94 and int(dut.detector_wait.value) == 8
+    assert int(dut.bias_wait.value) == 63 and int(dut.detector_wait.value) == 8
 
 
 @cocotb.test()

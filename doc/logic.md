@@ -51,13 +51,13 @@ After reset the core is off, the varactor's gates are precharged, the clamp is c
 4. The Gm search waits the detector wait, strobes the comparator, and enables one more cell while the peak is below the reference. It stops when the peak is above the reference or when all four cells are on, and sets gm_lock.
 5. amp_enable rises, and the amplitude loop settles for 128 cycles.
 6. The pass test selects the check tap, waits the detector wait and strobes the comparator. A peak below the check tap sets the calibration failure flag and stops the sequence.
-7. It waits the bias wait once more. The varactor's gates sit behind 0.5 MΩ, and their mean level drops by about 0.1 V as the oscillation builds and recovers with a time constant of about 4.5 µs, which leaves the frequency up to 100 MHz high meanwhile. The default wait leaves under 10 MHz of that.
+7. It waits the bias wait once more. The varactor's gates sit behind 0.5 MΩ, and their mean level drops by about 0.1 V as the oscillation builds and recovers with a time constant of about 4.5 µs, which leaves the frequency up to 100 MHz high meanwhile. The default wait of 8 µs leaves about 17 mV of that shift, under 20 MHz, which the band search's nearer-band choice and the varactor's tuning range absorb.
 8. The band search runs with the clamp closed. A band failure stops the sequence.
 9. The clamp opens, the pump starts and the lock detector is released from reset.
 
 A stopped sequence leaves the core and the amplitude loop running, with the clamp closed and the pump off. Writing enable low and then high restarts the sequence from step 1 and clears the flags.
 
-With the defaults, the steps after reference good take about 1,500 cycles of bias wait, 160 to 200 cycles of Gm search, hand-over and pass test, 1,500 cycles of gate settling and 1,330 cycles of band search, about 36 µs in all, before the loop closes.
+With the defaults, the steps after reference good take about 1,000 cycles of bias wait, 160 to 200 cycles of Gm search, hand-over and pass test, 1,000 cycles of gate settling and 1,330 cycles of band search, about 28 µs in all, before the loop closes.
 
 ## Band search
 
@@ -91,7 +91,7 @@ Every register is 16 bits wide. Writes take effect at the rising edge that sampl
 | 5 | status | 7:0 | | see below |
 | 6 | codes | 7:4 | | band as applied |
 | | | 3:0 | | gm_en as applied |
-| 7 | timing | 15:4 | 94 | bias wait in units of 16 reference cycles (1,504 cycles, 12.0 µs), used before the core starts and again before the band search |
+| 7 | timing | 15:4 | 63 | bias wait in units of 16 reference cycles (1,008 cycles, 8.06 µs), used before the core starts and again before the band search |
 | | | 3:0 | 8 | detector wait in reference cycles |
 
 | Status bit | Meaning |
