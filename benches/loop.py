@@ -18,6 +18,7 @@ from model import corner as model_corner  # noqa: E402
 from model.fits import FitError  # noqa: E402
 from model.loop import ModelError, phase_step  # noqa: E402
 from pll import ngspice, waveform  # noqa: E402
+import vco  # noqa: E402
 
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
@@ -42,7 +43,7 @@ SET_AMPLITUDE = 0.8
 ICP_CODE = 1
 GATES = ("xpll.xvco.xvaractor.gate_p", "xpll.xvco.xvaractor.gate_n")
 VARACTOR_WELLS = ("xpll.xvco.xvaractor.xvar_p.p2", "xpll.xvco.xvaractor.xvar_n.p2")   # inside the kit's model
-GATE_OFFSET = 0.4   # vbias_var above vmid, a starting guess only
+GATE_OFFSET = 0.3   # vbias_var above vmid, a starting guess only
 
 # Cut points of the development runs: everything from this block on is behavioural
 CUTS = ("vco", "div2", "buffer", "div16")
@@ -134,6 +135,14 @@ class Deck:
         self.includes = [corner["header"], corner["netlist"], ROOT / "spice" / "vco.sp"]
         self.gate_rest = None
         self.gate_preset = None
+        self.bias_nodes = []
+        self.vbias_var_hold = []
+        if cut is None:
+            # Start from the bias block's own operating point: with the whole loop attached, the
+            # operating point at ff_cold searched for over 8 CPU minutes from the default guess
+            guess = vco.bias_guess(corner["header"], corner["netlist"], corner["vdd"], corner["dir"])
+            self.bias_nodes = vco.nodeset({f"xpll.{name}": value for name, value in guess.items()})
+            self.vbias_var_hold = [f"v(xpll.vbias_var)={guess['vbias_var']:.5f}"]
 
     def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop):
         vdd = self.corner["vdd"]
@@ -176,7 +185,12 @@ class Deck:
             "* start-up kick standing in for noise",
             "ikick xpll.outn xpll.outp pulse(0 1m 10p 10p 10p 100p 1)",
             f".ic v(xpll.vctrl)={vtune:.4f} v(xpll.vtune)={vtune:.4f} v(xpll.xfilter.zero)={vtune:.4f}",
-            "" if self.gate_preset is None else " ".join([".ic"] + [f"v({node})={self.gate_preset:.4f}" for node in GATES]),
+            # vbias_var leaves the bias block through about 0.6 MOhm, so the gates' preset would pull it
+            "" if self.gate_preset is None else " ".join([".ic"] + [f"v({node})={self.gate_preset:.4f}" for node in GATES]
+                                                         + self.vbias_var_hold),
+            # Guess the bank's plates at their switches' levels, as the vco bench does for ff_cold
+            " ".join([".nodeset"] + [f"v(xpll.xvco.xcore.bank_{side}{bit})={0 if (band >> bit) & 1 else vdd:g}"
+                                     for bit in range(4) for side in "pn"]),
             # The kit's varactor evaluates a cosh that overflows in the operating point's first
             # Newton steps from ground, so its gates and internal nodes start near their levels.
             " ".join([".nodeset"] + [f"v({node})={VMID + GATE_OFFSET:.3f}" for node in GATES]
@@ -184,6 +198,7 @@ class Deck:
             # The PFD's reset latches start low; at ff_cold the operating point otherwise searched for
             # over 13 CPU minutes on one 12 ns trial
             ".nodeset v(xpll.xpfd.rq)=0 v(xpll.xpfd.vq)=0",
+            *self.bias_nodes,
             self.logic(enable_at) if self.logic else "",
             # The kit's varactor keeps its charge on an internal node. With the gates preset, the operating
             # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. reltol
@@ -265,9 +280,13 @@ def presets(deck):
         if f1 == f0 or v1 == v0:
             raise ngspice.SimulationError("the oscillator does not tune")
         estimate = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        if abs(estimate - vtune) < 0.2 * VOLTAGE_TOLERANCE:
+        if abs(estimate - v1) < 0.2 * VOLTAGE_TOLERANCE:
             return gm_code, band, vtune
-        vtune = float(np.clip(estimate, 0.2, deck.corner["vdd"] - 0.2))
+
+        # Aim the preset so that the measured vtune lands on the estimate. vtune sits below its
+        # preset through the trial window, by 19 mV at ss_hot, and a preset aimed at the estimate
+        # itself never converged there.
+        vtune = float(np.clip(estimate + (vtune - v1), 0.2, deck.corner["vdd"] - 0.2))
     raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after {LOCK_VOLTAGE_TRIALS} trials")
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S7. The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - The filter was designed from separate poles. The exact ladder, with the varactor's control node as the third capacitor, gives 51.4° and not 59°.
      - blocking
      - New values (320 µA, 3.9 kΩ, 68 pF, 0.6 pF, 500 Ω) designed on the exact ladder with C3 measured.
-     - ``tests/test_ladder.py`` gives 51.4° on the old values and 65.8° on the new ones at C3 = 1.3 pF and 400 MHz/V. The ``vco`` bench prints C3 and Kvco at each corner. The model's ``phase_margin`` row is not built yet (pending).
+     - ``tests/test_ladder.py`` gives 51.4° on the old values and 65.8° on the new ones at C3 = 1.3 pF and 400 MHz/V. The ``model`` bench's row ``phase_margin`` at every corner, with the fault ``c1_tenth``.
    * - R3
      - Forty reference cycles cannot show lock from a 1 ns error, because the zero at fc/5 leaves a tail of about 34 cycles.
      - serious
@@ -35,18 +35,18 @@ The plan was reviewed twice before and during the first build, by reading and ha
    * - R5
      - The core tail could not reach the set amplitude at ss_hot with the coil at Q = 10.
      - blocking
-     - Tank loss measured, core 2.8 mA during the search, four 0.4 mA cells, ceiling 6.1 mA.
-     - ``vco`` bench prints the tank resistance and the amplitude. The loop bench's Gm trials, which follow the search's rule with a 2.8 mA core, end on codes 15, 15 and 3 at tt, ss_hot and ff_cold, and at ss_hot all four cells give 691 mV, so the amplitude loop must raise the tail there. The transistor ``amplitude`` bench that runs the search and the loop from reset is not built yet (pending).
+     - Tank loss measured, core 2.8 mA during the search, four cells (0.6 mA each since D2), amplitude loop 1.5 to 4.5 mA.
+     - ``vco`` bench prints the tank resistance and the peak at each Gm code (rows under D2). The transistor ``amplitude`` bench runs the search and the loop from reset: row ``amplitude``.
    * - R6
      - The wide flag was sampled only at the reference edge, after the pulse had ended, so a slow oscillator never raised loss of lock.
      - serious
      - A sticky, set-dominant latch in the PFD, read and cleared by the logic once a reference cycle.
-     - ``pfd`` bench: rows ``wide_flag_short``, ``wide_flag_long``, ``wide_flag_sticky``, ``wide_flag_sticky_lead`` and ``wide_flag_cleared``. The slow-oscillator case of the logic bench comes with the logic bench (pending).
+     - ``pfd`` bench: rows ``wide_flag_short``, ``wide_flag_long``, ``wide_flag_sticky``, ``wide_flag_sticky_lead`` and ``wide_flag_cleared``. ``logic`` bench cases ``slow_oscillator_loss`` and ``slow_oscillator_recalibration``.
    * - R7
      - The amplifier railed while the search held the tail, and the pass test compared two nulled nodes.
      - serious
      - The amplifier follows fixed_bias while disabled, and the pass test strobes the comparator against a 90% check tap.
-     - ``amplifier`` bench (row ``amplifier_follow``), ``amplitude_loop`` bench (row ``amplitude_handover``), ``detector`` bench (row ``detector_check``). The calibration-failure case of the logic bench is pending.
+     - ``amplifier`` bench (row ``amplifier_follow``), ``amplitude_loop`` bench (row ``amplitude_handover``), ``detector`` bench (row ``detector_check``), ``logic`` bench case ``calibration_cannot_succeed``.
    * - R8
      - The amplitude bench, not the loop, was the longest run.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - The noise table did not add up.
      - minor
      - Pump and PFD floor target of -108 dBc/Hz.
-     - The model's jitter integration and its known-answer test come with the model (pending).
+     - ``tests/test_noise.py`` integrates a flat -100 dBc/Hz spectrum against its closed form; row ``random_jitter``.
    * - S1
      - In lock the Gray count of fdiv changes at the reference edge, so sampling it there can read 15 or 17 and report a false loss of lock.
      - serious
@@ -75,5 +75,80 @@ The plan was reviewed twice before and during the first build, by reading and ha
    * - S4
      - Nothing generates the regulator's reference, and an ideal one in the bench would hide a ripple-rejection failure.
      - serious
-     - vref is to come from a vdd divider with a two-pole RC filter near 100 kHz in the bias block, and the ldo bench is to apply the ripple to that circuit too.
-     - Not built yet: the ``ldo`` item in ``signoff/pending`` carries the rule.
+     - vref comes from the bandgap in the bias block (0.75 V), filtered near 100 kHz, and the ldo bench is to apply the ripple to the bias block too.
+     - ``bias`` bench rows ``bias_line`` and ``bias_psrr`` cover vref. The regulator is not built yet: the ``ldo`` item in ``signoff/pending`` carries the rule.
+   * - D1
+     - vbias_var, vmid and the detector's set value came from resistor strings on vdd, so vdd pushed the frequency by about 530 MHz/V through the varactor's gates and moved the set amplitude by ±5%.
+     - serious
+     - A bandgap on the kit's PNP with its own start-up sets vmid, vbias_var, vset, vref and the pump current, each filtered by two poles near 100 kHz. The varactor's gate bias resistors are 0.5 MΩ.
+     - ``bias`` bench: rows ``bias_line`` (±1% over 1.71 to 1.89 V) and ``bias_psrr`` (30 dB at 1 MHz) at every corner. ``vco`` bench: row ``gate_bias_noise`` and the 1 MHz ripple run (``ripple_dev_khz_per_mv``, information). The ``phase_noise`` stretch row of the model is missed (see the noise notes).
+   * - D2
+     - With four 0.4 mA cells on the 2.8 mA search core the Gm search ended on every cell at tt and at ss_hot, short of the set value there.
+     - serious
+     - Four 0.6 mA cells copying a 60 µA cell_bias at 1:10, sized from the oscillating tank; the bank's MSB switch is doubled because the search runs with that bit on.
+     - ``vco`` bench, the search's rule at band 8 with vctrl at vmid: rows ``gm_search_stops`` (every corner), ``gm_cells_typical`` (one to three cells at tt) and ``gm_spare_fast`` (a spare cell at ff_cold). The ``amplitude`` bench prints the chosen code.
+   * - D3
+     - The detector read one side's crest, which the common-mode second harmonic puts 4 to 7% below half the differential peak.
+     - blocking
+     - Crest followers on both sides into peak and a trough hold node against them, so the harmonic cancels; the set value comes from vset.
+     - ``detector`` bench: row ``detector_harmonic`` (a harmonic in the drive moves the balance by under 0.5%). ``detector_tank`` bench on the oscillating tank with the real bias at -40, 27 and 125 °C: row ``detector_tank_tracking``. Row ``amplitude``.
+   * - D4
+     - Kvco at the lock point spread from 440 to 710 MHz/V, which took the bandwidth under its floor at ff_cold.
+     - serious
+     - vbias_var and the pump current come from the reference; Kvco is measured at each corner's lock point with the gates settled.
+     - ``model`` bench: rows ``bandwidth`` and ``phase_margin`` at every corner, from the linearised loop with the blocks measured at the corner.
+   * - D5
+     - Benches ran blocks on ideal bias and stand-in loads: the vco bench missed the whole deck's frequency by up to 127 MHz, the pump bench ran code 2, and the CML divider was never tried at the calibrated amplitude.
+     - serious
+     - The vco bench holds the real bias, div2_cml with both converters and the peak detector. The pump bench runs code 1 from the bias block. A divider run at 0.36 V a side.
+     - ``vco`` bench rows, ``pump`` bench row ``pump_mismatch`` at code 1, ``div2_low_amplitude`` bench row ``div2_range_low_amplitude`` at every corner, and row ``model_agreement``.
+   * - D6
+     - No fixed gate-bias offset centres the kit's varactor at every corner, because its ss and ff models shift the C-V by ±0.112 V.
+     - serious
+     - A varactor 20% larger and an offset of 0.30 V chosen from the measured C-V; at 0.40 V the ff_cold corner gave 111 MHz below vmid.
+     - ``vco`` bench: rows ``tuning_down`` and ``tuning_up`` at every corner with the real bias and loads.
+   * - D7
+     - Two poles at 10 kHz would not settle within the calibration, and the clamp hung the filter's 71 pF on vmid's filter, pulling it 0.38 V.
+     - serious
+     - Filters near 100 kHz that settle within the bias wait; the clamp is driven from its own buffer (vmid_clamp); the varactor's gates are precharged through a CMOS switch while the core is off.
+     - ``bias`` bench row ``bias_settle``. ``pump_off`` bench from vctrl at 0.2 V: rows ``clamp_vmid_hold`` (vmid within 5 mV), ``clamp_settle`` and ``pump_off_clamped``. The ``cold_start`` stretch row of the model.
+   * - D8
+     - Every check was relative to the same reference, so a bandgap that had not started or had settled low passed calibration.
+     - serious
+     - A reference-good comparator of vmid against 0.42·vdd, which does not depend on the bandgap; the sequencer waits for it with a timeout and a status bit.
+     - ``bias`` bench: rows ``bias_start_fast``, ``bias_start_slow`` and ``bias_good_level``, and the fault ``bias_string_mirror_short`` (a reference settled at 83% keeps reference good low). ``logic`` bench case ``reference_never_good``.
+   * - D9
+     - A pump code picked from two 256-cycle counts cannot resolve Kvco, so the code and the bandwidth would flip by a third.
+     - serious
+     - No calibration picks the pump code; it stays at code 1 from reset and Icp·R1 is held by the reference.
+     - ``model`` bench row ``bandwidth`` at every corner.
+   * - D10
+     - A bias wait long enough for the filters made the amplitude bench from reset cost about 7 CPU-hours a sample.
+     - serious
+     - The bias wait is a register field; benches shorten it and preset the filter and gate nodes at their settled values.
+     - ``amplitude`` bench prints its steps and CPU minutes; the README records the CI wall time.
+   * - D11
+     - Had fixed_bias dropped to 1 mA after the search, the hand-over would have cut ss_hot's tail from 5.2 to 3.4 mA.
+     - minor
+     - fixed_bias is the 2.8 mA search current from reset to the hand-over, and the amplifier follows it while disabled.
+     - ``amplitude_loop`` bench row ``amplitude_handover``; the ``amplitude`` bench prints the tail step at hand-over.
+   * - D12
+     - The loop bench placed the reference from a preset run's divider edges, and at ss_hot the first phase error was 0.49 ns, not 1 ns.
+     - minor
+     - The bench reruns the loop deck's own first cycle to place the reference, and fails when the first error is not within 10% of the step.
+     - ``loop`` bench prints ``first_error_ps`` at every corner; row ``model_agreement``.
+   * - S5
+     - Noise of the bias block's sinks, mirrored 100 times into the core's tail and 10 times into each cell, moved the tank's common mode and through the AC-coupled gates the frequency: the noise budget gave 1.73 ps of random jitter.
+     - serious
+     - The gate of the core and cell sinks is filtered at 160 kHz (300 kΩ and 3.3 pF) inside the bias block.
+     - The model bench's noise budget at tt: row ``random_jitter``; ``pn_1mhz_dbc`` is printed against the stretch row.
+   * - S6
+     - The varactor's gates, behind 0.5 MΩ, drop by about 0.1 V as the oscillation builds and recover in about 4.5 µs, so a band search started after the pass test counted a frequency up to 100 MHz high.
+     - serious
+     - The sequencer waits the bias wait again between the pass test and the band search.
+     - ``tests/test_rtl_sequencer.py`` and the ``logic`` bench's cases run the whole sequence; the wait is described in the logic's guide.
+   * - S7
+     - With the pump disabled, its steering switches still followed the PFD and kicked vctrl by 9 to 12 mV against the buffered clamp.
+     - minor
+     - Series switches open the pump's output while enable is low.
+     - ``pump_off`` bench row ``pump_off_clamped``.

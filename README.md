@@ -11,39 +11,41 @@ The oscillator's amplitude is held by two-step negative-Gm calibration. A digita
    |                                                                  |
    v      up/dn            icp                vctrl       vtune       v
  [pfd] ---------> [charge_pump] -----> [loop_filter] ---------> [varactor]--+--[vco_core]--[coil]
-   ^   wide             ^ enable, icp_code      ^ clamp, vmid               |    ^ band<3:0>
+   ^   wide             ^ cp_enable, icp_code   ^ clamp, vmid_clamp  ^ precharge   ^ band<3:0>
    |    | ^ wide_clear                                                      |    ^ gm_en<3:0>
    |    v |                                                                 |    ^ core_bias
-   |  [lock detector, SystemVerilog]                            outp/outn <-+    |
-   |                                    [peak_detector] <-- outp/outn            |
-   |                                      | peak, reference, check               |
-   |                                      +--> [comparator] --> logic            |
+   |  [pll_ctrl: sequencer, gm_search, band_search + lock detector, registers]   |
+   |        ^ cmp_out        controls to every block ->         outp/outn <-+    |
+   |        |                           [peak_detector] <-- outp/outn            |
+   |        |                             | peak, reference, check               |
+   |        +-------- [comparator] <------+                                      |
    |                                      +--> [amplitude_amp] --> core_bias ----+
    |
    +-- fdiv <-- [div16_tspc] <-- [cml_to_cmos] <-- Q --[div2_cml]<-- outp/outn
                           clk_out_p/n <-- [cml_to_cmos] <-- I --'
- [bias]: beta multiplier with start-up; currents to every block, vmid, vbias_var
+ [bias]: bandgap with start-up and reference good; vmid, vmid_clamp, vbias_var, vset, vref;
+         beta multiplier for the block currents; the pump current from vmid over res_high_po
 ```
 
 Each block is one hand-written subcircuit in `spice/`. `spice/vco.sp` and `spice/pll.sp` only instantiate leaves. The coil is the only ideal element, a pi model whose loss follows the corner's `coil_q`.
 
 | Cell | Ports | Function |
 |---|---|---|
-| pfd | ref_in fdiv up upb dn dnb wide wide_clear vdd vss | NAND phase-frequency detector with a set-dominant sticky latch for pulses over 0.5 ns |
-| charge_pump | up upb dn dnb vctrl icp_code1 icp_code0 enable ibias vdd vss | current steering with a replica buffer, 160 to 400 µA, off while enable is low |
-| loop_filter | vctrl vtune clamp vmid vdd vss | R1 3.9 kΩ, C1 68 pF, C2 0.6 pF, R3 500 Ω, clamp to vmid |
+| pfd | ref_in fdiv up upb dn dnb wide wide_clear vdd vss | NAND phase-frequency detector with a set-dominant sticky latch for pulses over 0.5 ns, reset overlap near 135 ps at tt |
+| charge_pump | up upb dn dnb vctrl icp_code1 icp_code0 enable ibias vdd vss | current steering with a replica buffer, 160 to 400 µA (code 1, 240 µA, in use), output opened while enable is low |
+| loop_filter | vctrl vtune clamp vmid vdd vss | R1 3.9 kΩ, C1 68 pF, C2 0.6 pF, R3 500 Ω, clamp to the buffered vmid |
 | coil | outp outn ct vss | 1.5 nH differential pi model with centre tap |
-| varactor | outp outn vtune vbias_var vss | cap_var_lvt pair, wells on vtune, gates AC-coupled and biased from vbias_var |
-| vco_core | outp outn ct core_bias cell_bias fixed_bias gm_en3..0 band3..0 vcore vdd vss | NMOS cross-coupled pair, PMOS tail, four Gm cells, 4-bit MIM bank |
-| peak_detector | outp outn ct sel_check peak reference check cmp_ref ibias vdd vss | weak-inversion followers with a tracking replica, 90% check tap |
+| varactor | outp outn vtune vbias_var precharge vdd vss | cap_var_lvt pair, wells on vtune, gates AC-coupled and biased from vbias_var through 0.5 MΩ, precharged while the core is off |
+| vco_core | outp outn ct core_bias cell_bias fixed_bias gm_en3..0 band3..0 vcore vdd vss | NMOS cross-coupled pair, PMOS tail (2.8 mA during the search), four 0.6 mA Gm cells, 4-bit MIM bank |
+| peak_detector | outp outn ct sel_check vset peak reference check cmp_ref ibias vdd vss | crest followers against a trough hold node, so it reads the differential amplitude; tracking replicas; set value 2·vset, 90% check tap |
 | comparator | inp inn clk out vdd vss | StrongARM latch with SR latch |
 | amplitude_amp | peak reference enable fixed_bias core_bias ibias vdd vss | two-stage amplifier that follows fixed_bias while disabled |
 | div2_cml | inp inn i_p i_n q_p q_n ibias vdd vss | master-slave CML divider, AC-coupled clock |
 | cml_to_cmos | inp inn outp outn vdd vss | differential amplifier and self-biased inverters |
 | div16_tspc | clk fdiv vdd vss | four TSPC toggle stages |
-| bias | ibias_cp ibias_div ibias_det ibias_amp fixed_bias cell_bias vmid vbias_var vdd vss | beta multiplier with start-up, vmid 0.85 V, vbias_var 1.25 V |
+| bias | ibias_cp ibias_div ibias_det ibias_amp fixed_bias cell_bias vmid vmid_clamp vbias_var vset vref ref_good core_enable vdd vss | bandgap on the kit's PNP with start-up and a reference-good comparator; vmid 0.85 V, vbias_var vmid + 0.3 V, vset 0.4 V and vref 0.75 V, each filtered by two poles near 100 kHz; vmid_clamp from its own buffer; the core and cell sinks off while core_enable is low |
 
-The lock detector (`rtl/lock_detector.sv`) runs on the reference clock and is co-simulated in the loop through d_cosim and Icarus. Its behaviour and ports are described in `doc/lock_detector.md`.
+The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference clock: `pll_ctrl` with its `sequencer`, `gm_search`, `band_search` (which holds `lock_detector`) and `registers`. The calibration sequence, the ports and the registers are in `doc/logic.md`, and the lock detector in `doc/lock_detector.md`. In the transistor loop bench the lock detector alone is co-simulated through d_cosim and Icarus. The amplitude bench co-simulates `pll_ctrl` from its reset.
 
 ## Results
 
@@ -92,13 +94,21 @@ To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml 
 
 ## The loop bench
 
-`benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with a 2.8 mA core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings. A 40 ns run then finds the divider's edges, the reference is placed 1 ns ahead of them, and one extra reference pulse before the pump starts sets the PFD's pairing. The bench prints how far the preset was from the vctrl that the loop settles to (`preset_offset_mv`). The whole deck runs for 100 reference cycles with the pump enabled, and the bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles. The core's supply is counted at 1.8 V, because the regulator will draw it from there.
+`benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with the 2.8 mA search core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings. The deck starts from the bias block's own operating point, which the whole deck does not find from the default guess at ff_cold. A 100 ns run finds the divider's edges, and the loop deck's own first cycle is rerun (up to three times) until the reference leads the first divider edge by the 1 ns step. The bench fails when the first cycle's error is not within 10% of the step, and prints it (`first_error_ps`). One extra reference pulse before the pump starts sets the PFD's pairing, and the pump starts 80 ns into the run, after vtune has recovered from the oscillation's start.
 
-In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. Its closed loop settles over about 1 µs and is the amplitude bench's, which is not built yet.
+The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles (the core's supply is counted at 1.8 V, because the regulator will draw it from there). It then measures the blocks at the corner as the model bench does, runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
+
+In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. The amplitude loop is closed in the `amplitude` bench.
+
+## The model, the noise budget and the logic bench
+
+The phase-domain model (`model/`, described in `doc/model.md`) steps the loop once per reference cycle with numba. `benches/model.py` measures the blocks at the corner through the corner's netlists (the oscillator over band, vtune and -40, 27 and 125 °C, the varactor node's impedance, the pump's currents and the PFD's overlap, the dividers' delay), then prints the linearised loop's bandwidth and phase margin, the slips of the two 2 °C/ms temperature ramps and the cold start's lock time. The cold start closes `pll_ctrl` around the model's plant in cocotb and Icarus. At tt it also runs the noise budget (`model/noise.py`, described in `doc/notes/noise-budget.md`), which gives the random jitter and the oscillator's phase noise as estimates from .noise and impulse sensitivity.
+
+The logic bench (`benches/logic.py`) closes `pll_ctrl` around the same plant with the typical parameter set in `tests/cases/model_tt.json`, which `benches/model.py --write-case` generates at tt. Its nine cases are listed in `doc/logic.md`.
 
 ## Open items
 
-Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. The next steps are the logic's searches, sequencer and registers, the phase-domain model with its corner fits, the drawn core, the regulator and the logic's flow.
+Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. The next steps are the drawn core with its layout fault, the regulator and its ripple row, and the logic's OpenROAD flow.
 
 ## References
 
