@@ -281,11 +281,11 @@ def presets(deck):
             raise ngspice.SimulationError("the oscillator does not tune")
         estimate = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
         if abs(estimate - v1) < 0.2 * VOLTAGE_TOLERANCE:
-            return gm_code, band, vtune
+            return gm_code, band, v1
 
-        # Aim the preset so that the measured vtune lands on the estimate. vtune sits below its
-        # preset through the trial window, by 19 mV at ss_hot, and a preset aimed at the estimate
-        # itself never converged there.
+        # Aim the next trial so that its measured vtune lands on the estimate. vtune sits below its
+        # preset through the trial window, by 19 mV at ss_hot, and a trial preset at the estimate
+        # itself never converged there. The lock voltage returned is the measured one, where C1 settles.
         vtune = float(np.clip(estimate + (vtune - v1), 0.2, deck.corner["vdd"] - 0.2))
     raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after {LOCK_VOLTAGE_TRIALS} trials")
 
