@@ -99,6 +99,8 @@ def top_netlist(cut, vdd, f_free=TARGET_HZ, kvco=500e6, v_free=VMID):
 def transistors(text, top="pll"):
     """MOSFETs in the flattened subcircuit top, counted from the netlist texts."""
     bodies, current = {}, None
+    # Join continuation lines first, so that an instance whose model sits on a + line is counted
+    text = re.sub(r"\n\+", " ", text)
     for line in text.split("\n"):
         words = line.split()
         if not words:

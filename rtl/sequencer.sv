@@ -49,12 +49,14 @@ module sequencer #(
 );
 
     localparam int HANDOVER_CYCLES = 128;
+    localparam int CORE_START_CYCLES = 128;
     localparam int RESULT_CYCLES = 4;
 
     typedef enum logic [3:0] {
         IDLE,
         WAIT_REFERENCE,
         WAIT_BIAS,
+        CORE_START,
         GM_SEARCH,
         HANDOVER,
         CHECK_SETTLE,
@@ -121,6 +123,17 @@ module sequencer #(
 
                 // Let the filtered references settle, then start the core
                 WAIT_BIAS:
+                    if (timer != 0) begin
+                        timer <= timer - 16'd1;
+                    end else begin
+                        timer <= 16'(CORE_START_CYCLES - 1);
+                        state <= CORE_START;
+                    end
+
+                // Let the tail reach the search current before the first strobe. The amplifier
+                // that follows fixed_bias slews core_bias at about 2 V/us from the core-off level,
+                // and a search started at once saw 0.02 to 1.4 mA of tail and took every cell.
+                CORE_START:
                     if (timer != 0) begin
                         timer <= timer - 16'd1;
                     end else if (search_gm) begin
@@ -216,7 +229,7 @@ module sequencer #(
         end else begin
             precharge    <= core_off;
             core_enable  <= !core_off;
-            amp_enable   <= !core_off && state != GM_SEARCH;
+            amp_enable   <= !core_off && state != CORE_START && state != GM_SEARCH;
             sel_check    <= checking;
             cmp_clk      <= state == CHECK_STROBE || state == GM_SEARCH && gm_strobe;
             clamp        <= state != LOCK;

@@ -1,6 +1,6 @@
 # Amplitude bench: run length and size
 
-The amplitude bench is budgeted at about 300,000 time steps on 120 transistors and 6 CPU-minutes a sample. The bench as built runs 365,000 to 380,000 steps on 240 to 252 transistors in 3.1 to 3.6 CPU-minutes at each corner (one thread on a shared machine).
+The amplitude bench is budgeted at about 300,000 time steps on 120 transistors and 6 CPU-minutes a sample. The bench as built runs 365,000 to 380,000 steps on 252 transistors in 3.1 to 4.5 CPU-minutes a sample (one thread on a shared machine), about 93 million transistor-steps.
 
 The step count follows from the run's length at 5 ps, 50 steps a 4 GHz cycle. The run ends two reference cycles after the latest end of the pass test that the logic allows, when the Gm search tries every cell, which the bench reads from the logic's own timeline bench before each run (1796 ns). The reference good wait, the shortened bias wait (one register unit, 16 reference cycles) and the reset take the first 188 ns, and the 5 ps limit holds there too. A run that ends on an earlier search leaves up to 336 ns of unused oscillation.
 
@@ -8,4 +8,4 @@ The first co-simulated run took 463,000 steps. ngspice lowers trtol from 7 to 1 
 
 The transistor count is over the budget of 120 because the bias block alone now holds 62 transistors and the oscillator's real loads are kept: the CML divider with both CML-to-CMOS buffers (55 transistors). The divide-by-16 is left out and its clock pin is stood in for by 14 fF on the feedback buffer's output, an estimate of its first stage's four 2/0.15 um clock gates. The phase detector and the charge pump are left out, since the pump is disabled and the loop filter is clamped throughout.
 
-No run at 30 steps a cycle was made, so the bench stays at 50.
+Runs at 30 steps a cycle (`--steps-per-cycle 30`) were made at each corner on the nominal circuit and compared with runs at 50 on the same netlist. The settled peak was 807.67 against 807.79 mV at tt, 799.38 against 799.31 mV at ss_hot and 810.28 against 810.05 mV at ff_cold, within 0.03%, and the Gm codes, the hand-over steps and the pass tests agreed. The runs took 229,000 to 278,000 steps, but the CPU time fell only from about 4.2 to between 2.5 and 4.1 minutes on the shared machine. The bench stays at 50 steps, since the mismatch samples were not compared.

@@ -6,4 +6,4 @@ The clock edge couples through the comparator's PMOS input pair into both inputs
 
 A deck of the comparator alone confirms it. With the inputs at 0.44 V plus a step through 26 kOhm and 0.5 pF, and at 0.44 V through 7.4 kOhm, 0.5 pF and then a copy of the select gate (NMOS 1/0.15 and PMOS 1/0.15), steps of 20, 50, 80 and 120 mV all read "below" at tt and at ss_hot. The node behind the gate rose from 0.44 V to 0.58 V (tt) and 0.61 V (ss_hot) within 0.15 ns of the clock edge. Without the gate, a 50 mV step read "above" at every common mode from 0.32 to 0.56 V at both corners.
 
-The fix belongs to the detector or the comparator. A capacitor on cmp_ref that matches the hold capacitor at the peak input would make the kickback common to both inputs, and a wider select gate would shorten the path to the tap's own capacitor. The amplitude bench prints the comparator's decision at the pass test (`check_above`) and the margin before the strobe (`check_margin_mv`) beside the logic's flag (`passed`).
+The detector now carries a 0.5 pF capacitor on cmp_ref, matching the hold capacitor at the peak input, and select gates of 4/0.15 um, so that the kickback is common to both inputs. With it the pass test at ss_hot read "above" with a margin of 66 mV, where every sample had failed before. The amplitude bench prints the comparator's decision at the pass test (`check_above`) and the margin before the strobe (`check_margin_mv`) beside the logic's flag (`passed`).
