@@ -4,4 +4,4 @@ The bias block now turns off the replica sinks of fixed_bias and cell_bias while
 
 The rate is the amplifier's slew in its follower mode. Its first stage has 2 uA a side, degenerated through 400 kOhm, into a 0.8 pF Miller capacitor, and core_bias also carries the tail's gate. The detector wait of 8 reference cycles was sized for the detector, not for this start.
 
-The fix belongs to the bias block, the amplifier or the sequencer. The replica sinks could stay on from reset, so that the amplifier already holds core_bias at the search level when the core is enabled, or the core could be enabled one bias wait before the search starts, or the follower could slew faster. The amplitude bench runs the sequence from the logic's reset with the blocks as they are, so it shows the effect in its gm_code and search_peak_mv figures.
+The sequencer now waits 128 reference cycles (1 µs) after core_enable before the first strobe of the Gm search, with the amplifier still following fixed_bias, so the search judges the tail at its 2.8 mA. The amplitude bench runs the sequence from the logic's reset and prints the chosen code (gm_code) and the peak that the search saw (search_peak_mv), so the effect of the wait shows there.
