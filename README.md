@@ -49,36 +49,53 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and from transistor-level ngspice runs. They come from the CI run of commit 3cbfa2f (`.ci/run` on a clean clone, which runs `make test` and so `signoff run signoff/alktankclock.toml`) on 2026-12-21. Rows of the specification that need the model, the logic, the layout or the regulator are not measured yet and stand in `signoff/pending`.
+Every figure below is from the schematic (no layout is drawn yet), with transistor-level ngspice runs or with the phase-domain model where the Source column says so. Unless a row names another run, the figures come from a run of `.ci/run` on a clean clone of commit a07b064 (which runs `make test` and so `signoff run signoff/alktankclock.toml`) on 2026-12-22. Its spec check passed 62 of 67 items, and the five open ones were the rows in `signoff/pending`. That run was stopped during its fault checks, after its spec check, and its lock check failed because the drawn core's locked limits had not been copied yet (done in 1a2a3f0). The amplitude rows come from `signoff sim signoff/alktankclock.toml amplitude --corner tt,ss_hot,ff_cold --samples 0` on commit 1a2a3f0, which added that bench and the sequencer's core-start wait. Rows of the specification that need the regulator, the layout or the logic's flow are not measured and stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error magnitude, cycles 90 to 99 (ps) | 2.0 | 13.7 | 24.3 | at most 50 | loop bench, whole loop on transistors |
+| Phase error magnitude, cycles 90 to 99 (ps) | 2.5 | 23.5 | 9.3 | at most 50 | loop bench, whole loop on transistors |
 | Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
-| Whole-IP power in lock (mW) | 17.3 | 15.4 | 18.2 | at most 36 at tt | loop bench |
-| Lock-voltage preset minus settled vctrl (mV) | -0.3 | -3.8 | 8.4 | within 10 (bench) | loop bench |
-| Lowest band frequency (GHz) | 3.427 | 3.354 | 3.489 | at most 3.9 | vco bench |
-| Highest band frequency (GHz) | 4.638 | 4.616 | 4.618 | at least 4.1 | vco bench |
-| Smallest band overlap (% of a step) | 633 | 464 | 821 | at least 20 | vco bench |
-| Largest band step (MHz) | 70.9 | 85.3 | 57.4 | at most 90 (plan) | vco bench |
-| Tuning below vmid, nearest band (MHz) | 204 | 217 | 172 | at least 145 (plan) | vco bench |
-| Tuning above vmid, nearest band (MHz) | 225 | 173 | 284 | at least 145 (plan) | vco bench |
-| Kvco at vmid, nearest band (MHz/V) | 765 | 774 | 752 | about 500 (plan) | vco bench |
-| Detector tracking, -40 to 125 °C (%) | -1.18 to 1.17 | -2.29 to 0.31 | -0.13 to 2.00 | ±2 (plan) | detector bench, missed at ss_hot 125 °C and ff_cold -40 °C |
-| Up/down mismatch, 0.45 to 1.25 V (%) | 0.89 | 3.73 | 1.20 | at most 5 (plan) | pump bench |
-| vctrl - vmid, clamped, pump disabled (mV) | 2.85 | 2.90 | 2.49 | at most 5 | pump_off bench |
-| PFD reset overlap (ps) | 270 | 340 | 226 | at most 200 (own) | pfd bench, missed |
+| Model against transistors, 1 ns step (% of the step) | 4.9 | 7.2 | 13.8 | at most 20 | loop bench, model and transistors |
+| Whole-IP power in lock (mW) | 18.0 | | | at most 36 at tt | loop bench |
+| Lock-voltage preset minus settled vctrl (mV) | 3.3 | 9.9 | -3.1 | within 10 (plan) | loop bench |
+| Bandwidth, open-loop unity gain (MHz) | 3.54 | 3.02 | 3.46 | 2.1 to 3.9 | model, blocks measured at the corner |
+| Phase margin (°) | 61.4 | 65.4 | 58.6 | at least 50 | model |
+| Slips, 2 °C/ms heating and cooling ramps | 0, 0 | 0, 0 | 0, 0 | 0 | model, 10.3 million cycles each way |
+| Random jitter, 10 kHz to 40 MHz (ps rms) | 0.66 | | | at most 1.5 at tt | model, estimate from .noise and impulse sensitivity |
+| Oscillator phase noise at 1 MHz (dBc/Hz) | -94.1 | | | at most -110 (stretch), missed | model, estimate |
+| Cold start to lock (µs) | 33.6 | 34.0 | 33.7 | at most 40 (stretch) | model with the logic in cocotb, before the core-start wait of 1a2a3f0, which adds 1 µs |
+| Reference spur (dBc) | -71.5 | -77.2 | -62.8 | at most -40 | spur bench, transistors with Kvco measured |
+| Amplitude after both calibrations, against 800 mV (%) | 1.04 | 0.09 | 1.27 | ±10 | amplitude bench from the logic's reset, no mismatch (1a2a3f0) |
+| Gm code at the end of the search | 7 | 15 | 3 | | amplitude bench (1a2a3f0) |
+| Core current after the amplitude loop (mA) | 2.63 | 3.14 | 2.44 | 1.5 to 4.5 (plan) | amplitude bench (1a2a3f0) |
+| Tail step at the hand-over (µA) | 6.2 | 12.3 | -3.3 | ±100 (own) | amplitude bench (1a2a3f0) |
+| Lowest and highest band frequency (GHz) | 3.353, 4.525 | 3.316, 4.538 | 3.389, 4.497 | at most 3.9, at least 4.1 | vco bench, real bias and loads |
+| Smallest band overlap (% of a step) | 782 | 556 | 1008 | at least 20 | vco bench |
+| Largest band step (MHz) | 64.7 | 78.9 | 50.7 | at most 90 (plan) | vco bench |
+| Tuning below and above vmid, nearest band (MHz) | 242, 265 | 269, 169 | 177, 388 | at least 145 each (plan) | vco bench |
+| Kvco and C3 at the lock point (MHz/V, pF) | 875, 2.08 | 677, 1.52 | 1005, 2.59 | | vco bench, gates settled |
+| Gm search at band 8, cells on | 3 | 4 | 1 | 1 to 3 at tt, a spare at ff_cold | vco bench, the search's rule |
+| Detector tracking, sine and tank, -40 to 125 °C (%) | 0.47 to 0.54, -0.14 to 0.10 | 0.02 to 0.11, -1.11 to -0.87 | 0.95 to 1.00, 0.82 to 1.05 | ±2 (plan) | detector and detector_tank benches |
+| Bias outputs over vdd 1.71 to 1.89 V (%) | 0.19 | 0.20 | 0.20 | ±1 (plan) | bias bench |
+| Bias rejection of 1 MHz ripple (dB) | 43.1 | 43.7 | 42.4 | at least 30 (plan) | bias bench |
+| PFD reset overlap (ps) | 136 | 173 | 96 | at most 200 (own) | pfd bench |
+| Up/down mismatch at code 1, 0.45 to 1.25 V (%) | 1.12 | 3.34 | 0.75 | at most 5 (plan) | pump bench, current from the bias block |
+| vctrl - vmid, clamped from 0.2 V, pump disabled (mV) | 0.46 | 1.03 | 0.36 | at most 5 | pump_off bench |
 | clk_out_p duty cycle (%) | 48.5 | 50.7 | 47.5 | 45 to 55 (plan) | div_chain bench |
-| TSPC highest clock (GHz) | 4.0 | 3.5 | 4.0 | at least 2.5 (plan) | tspc_speed bench |
-| Amplitude-loop phase margin (°) | 85.6 | 87.5 | 82.8 | at least 60 (plan) | amplifier bench, linear stand-in for the oscillator |
+| Logic bench failures and cases | 0, 9 | | | 0, at least 6 | cocotb around the model |
+| Unknown output bits after reset | 0 | | | 0 | Icarus reset test |
 
-The loop bench's Gm trials ended on codes 15, 15 and 3 at tt, ss_hot and ff_cold, and on bands 4, 6 and 3. At tt the 100-cycle run took 261,096 time steps on 388 transistors and 7.9 CPU minutes. The whole CI run took 825 s on 8 cores. The CI run of commit 29163e7, which changed only the development configuration, the CI script's printing and documents, gave the same figures in 707 s.
+The loop's 100-cycle run at tt took 295,977 time steps and 7.9 CPU minutes; the bench counts 375 transistors in the deck, a count that left out the bias block and the oscillator, whose instances continue on a second line (fixed in 1a2a3f0). The amplitude bench takes about 575,000 steps on 252 transistors and 6 to 7 CPU minutes a sample. The model bench takes 3.5 to 6.8 CPU minutes a corner, and each 10.3-million-cycle temperature ramp 7 to 9 s on one core. The spec check of the run took 1,274 s on 8 cores.
 
-The oscillator's gain at vmid is 752 to 774 MHz/V over the corners, well above the plan's 500 MHz/V, and the varactor's control node is 1.7 to 2.7 pF (vco bench). The loop therefore runs at pump code 1 (240 µA), where the exact ladder gives 3.4 MHz and 61° at tt. With the pump current and R1 following the resistor corner together, as the bias is built to do, the same routine gives 3.4 MHz at ss_hot and 3.3 MHz at ff_cold, before the capacitors' corners are counted. The model's bandwidth and phase-margin rows, not built yet, will judge this at each corner.
+The oscillator's gain at the lock point is 677 to 1005 MHz/V over the corners, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 3.0 to 3.5 MHz at pump code 1. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode (0.57 ps of 0.66 ps), and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 16 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot shows the phase error and vctrl of the typical-corner lock run of that CI run against reference cycles, with vctrl sampled at each reference edge. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
+The plot shows the phase error and vctrl of the typical-corner lock run of the run of a07b064 against reference cycles, with vctrl sampled at each reference edge. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
+
+![Phase noise by source](doc/phase_noise.png)
+
+The plot shows the estimated phase noise at the oscillator by source at tt, closed loop, with the free-running oscillator dashed, from the model bench's noise budget in the run of a07b064 (an estimate from .noise and impulse sensitivity, schematic). It is generated by `benches/plot_phase_noise.py` from that run's `noise_spectra.csv` (`make noise-plot`).
 
 ## Getting started
 

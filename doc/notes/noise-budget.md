@@ -21,26 +21,26 @@ G is the open loop of `pll.ladder` with half a reference period of delay. The ji
 
 ## Figures at tt
 
-From the run of 2026-12-21 at 23:45 UTC (`python3 -m model.noise` through a command bench with every leaf block, band 4, Gm code 7, vtune 0.963 V, 4.009 GHz, 942 mV peak, Kvco 885 MHz/V, Icp 242 µA, overlap 1.56% of the cycle, Rp 204 Ω, unity-gain frequency 3.90 MHz and 60.5° on the filter's design values). The run took 2.9 CPU minutes.
+From the model bench at tt in the run of `.ci/run` on commit a07b064 (band 4, Gm code 7, vtune 0.873 V, 4.011 GHz, 942 mV peak, Kvco 912 MHz/V, Icp 243 µA). The ps figures by source were integrated from that run's `noise_spectra.csv` with `model.noise.jitter`, and the closed-loop L(1 MHz) read from the same file.
 
-| Source | ps rms, 10 kHz to 40 MHz | Free-running L(1 MHz), dBc/Hz |
+| Source | ps rms, 10 kHz to 40 MHz | Closed-loop L(1 MHz), dBc/Hz |
 |---|---|---|
-| Oscillator core | 0.162 | -106.3 |
-| Tank loss | 0.031 | -122.6 |
-| Varactor gate bias | 0.025 | -118.1 |
-| Bias, through the tail mirrors | 1.702 | -85.0 |
-| Bias, through vbias_var | 0.052 | -130.3 |
-| Filter resistors | 0.171 | |
-| Charge pump | 0.174 | |
-| Feedback converter (upper bound) | 0.144 | |
-| Total (rj_ps) | 1.73 | -85.0 (pn_1mhz_dbc) |
-| Reference at -150 dBc/Hz, apart | 0.165 | |
+| Oscillator core | 0.173 | -114.5 |
+| Tank loss | 0.033 | -130.9 |
+| Varactor gate bias | 0.028 | -126.2 |
+| Bias, through the tail mirrors | 0.570 | -102.7 |
+| Bias, through vbias_var | 0.056 | -138.5 |
+| Filter resistors | 0.185 | -115.1 |
+| Charge pump | 0.163 | -115.2 |
+| Feedback converter (upper bound) | 0.137 | -117.0 |
+| Total (rj_ps) | 0.66 | |
+| Reference at -150 dBc/Hz, apart | 0.157 | -115.8 |
 
-The total misses the specification's 1.5 ps, and the oscillator misses the stretch row's -110 dBc/Hz by 25 dB. The bias block's noise, mirrored into the core's and the cells' tails, moves the tank's common mode and with it the varactor (see the tail common-mode note). The amplitude amplifier is held at its hand-over state here, as in the loop bench. As a check of the sensitivity's scale, the tank's 4kT/Rp with a sine's sensitivity (Γrms² of 1/2) on the tank's charge swing (1.05 pF for 1.5 nH at 4.009 GHz, 942 mV) gives -122.8 dBc/Hz at 1 MHz by hand, against -122.6 dBc/Hz from the kicks.
+The free-running oscillator gives -94.1 dBc/Hz at 1 MHz (pn_1mhz_dbc), which misses the stretch row's -110 dBc/Hz by 16 dB. The bias block's noise, mirrored into the core's and the cells' tails, still leads, through the tank's common mode and the varactor (see the tail common-mode note). The sinks' gate has been filtered at 160 kHz since the 23:45 run of this budget, which gave 1.73 ps and -85.0 dBc/Hz with it unfiltered. The amplitude amplifier is held at its hand-over state here, as in the loop bench. As a check of the sensitivity's scale, the tank's 4kT/Rp with a sine's sensitivity (Γrms² of 1/2) on the tank's charge swing (1.05 pF for 1.5 nH at 4.009 GHz, 942 mV) gave -122.8 dBc/Hz at 1 MHz by hand in the 23:45 run, against -122.6 dBc/Hz from the kicks.
 
 ![Phase noise by source](../phase_noise.png)
 
-Phase noise at the oscillator by source, closed loop, with the free-running oscillator dashed, from the typical-corner run above, drawn by `benches/plot_phase_noise.py` from that run's `noise_spectra.csv`; an estimate from .noise and impulse sensitivity, schematic.
+Phase noise at the oscillator by source, closed loop, with the free-running oscillator dashed, from the model bench's run at tt named above, drawn by `benches/plot_phase_noise.py` from that run's `noise_spectra.csv`; an estimate from .noise and impulse sensitivity, schematic.
 
 ## Not counted
 

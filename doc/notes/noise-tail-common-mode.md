@@ -13,3 +13,5 @@ The vco_core netlist was left as it is. Two trials added a filter to the core's 
 | The same filter also on the Gm cells' tail gate (cell_bias) | -107.7 dBc/Hz | 0.31 ps |
 
 The cells' gate is static, so its filter costs only area. The core tail's gate is driven by the amplitude amplifier (core_bias), and a 100 kHz pole there sits inside a loop with a unity-gain frequency near 1 MHz, so that filter needs the amplitude loop rechecked, or a quieter fixed_bias instead. The budget holds the amplifier at its hand-over state, as the loop bench does. With the amplitude loop running, its gain would also suppress the tail's noise below about 1 MHz, which this estimate does not count.
+
+The fix was made in the bias block: the gate of the core and cell sinks is filtered at 160 kHz (300 kΩ of res_high_po and 3.3 pF of MIM), which takes out the beta multiplier's noise before it is mirrored, needs no change in vco_core and does not slow the core's start, because core_enable switches the sinks' cascodes and not their filtered gate. The model bench at tt in the `.ci/run` of commit a07b064 then gave 0.66 ps of random jitter, 0.57 ps of it still from the tail mirrors, and -94.1 dBc/Hz at 1 MHz. The rest is the sinks' own device noise, which the filter does not reach; a filter between the replicas and the tails' gates inside vco_core would, at the cost of the core's start time.
