@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S7. The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S8. The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - minor
      - Series switches open the pump's output while enable is low.
      - ``pump_off`` bench row ``pump_off_clamped``.
+   * - S8
+     - After core_enable the amplitude amplifier, following fixed_bias, slews core_bias from the core-off level at about 2 V/µs, so the Gm search's first strobes saw 0.02 to 1.4 mA of tail and took every cell at every corner.
+     - serious
+     - The sequencer waits 128 reference cycles after core_enable before the search's first strobe.
+     - ``amplitude`` bench from the logic's reset: the search ends on codes 7, 15 and 3 at tt, ss_hot and ff_cold; rows ``amplitude``, ``amplitude_pass`` and ``amplitude_tail_step``.
