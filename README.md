@@ -49,7 +49,7 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with transistor-level ngspice runs or with the phase-domain model where the Source column says so. Unless a row names another run, the figures come from a run of `.ci/run` on a clean clone of commit a07b064 (which runs `make test` and so `signoff run signoff/alktankclock.toml`) on 2026-12-22. Its spec check passed 62 of 67 items, and the five open ones were the rows in `signoff/pending`. That run was stopped during its fault checks, after its spec check, and its lock check failed because the drawn core's locked limits had not been copied yet (done in 1a2a3f0). The amplitude rows come from `signoff sim signoff/alktankclock.toml amplitude --corner tt,ss_hot,ff_cold --samples 0` on commit 1a2a3f0, which added that bench and the sequencer's core-start wait. Rows of the specification that need the regulator, the layout or the logic's flow are not measured and stand in `signoff/pending`.
+Every figure below is from the schematic (no layout is drawn yet), with transistor-level ngspice runs or with the phase-domain model where the Source column says so. They come from a run of `.ci/run` on a clean clone of commit b741972 (which runs `make test` and so `signoff run signoff/alktankclock.toml`) on 2026-12-22. Its spec check passed 65 of 70 items in 1,894 s on 8 cores. Four of the others were the rows in `signoff/pending`, and the fifth was the pending row of the amplitude, which that run met at every corner and sample, so the row was removed afterwards (7344ce7). Rows of the specification that need the regulator, the layout or the logic's flow are not measured and stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
@@ -63,14 +63,16 @@ Every figure below is from the schematic (no layout is drawn yet), with transist
 | Slips, 2 °C/ms heating and cooling ramps | 0, 0 | 0, 0 | 0, 0 | 0 | model, 10.3 million cycles each way |
 | Random jitter, 10 kHz to 40 MHz (ps rms) | 0.66 | | | at most 1.5 at tt | model, estimate from .noise and impulse sensitivity |
 | Oscillator phase noise at 1 MHz (dBc/Hz) | -94.1 | | | at most -110 (stretch), missed | model, estimate |
-| Cold start to lock (µs) | 33.6 | 34.0 | 33.7 | at most 40 (stretch) | model with the logic in cocotb, before the core-start wait of 1a2a3f0, which adds 1 µs |
+| Cold start to lock (µs) | 34.8 | 34.6 | 34.8 | at most 40 (stretch) | model with the logic in cocotb |
 | Reference spur (dBc) | -71.5 | -77.2 | -62.8 | at most -40 | spur bench, transistors with Kvco measured |
-| Amplitude after both calibrations, against 800 mV (%) | 1.04 | 0.09 | 1.27 | ±10 | amplitude bench from the logic's reset, no mismatch (1a2a3f0) |
-| Gm code at the end of the search | 7 | 15 | 3 | | amplitude bench (1a2a3f0) |
-| Core current after the amplitude loop (mA) | 2.63 | 3.14 | 2.44 | 1.5 to 4.5 (plan) | amplitude bench (1a2a3f0) |
-| Tail step at the hand-over (µA) | 6.2 | 12.3 | -3.3 | ±100 (own) | amplitude bench (1a2a3f0) |
+| Amplitude after both calibrations, against 800 mV (%) | 1.04 | 0.09 | 1.27 | ±10 | amplitude bench from the logic's reset, transistors, no mismatch |
+| The same over 5 mismatch samples (%) | -4.8 to 9.4 | -5.9 to 8.1 | -4.7 to 9.4 | ±10 | amplitude bench, fixed seeds |
+| Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench |
+| Gm code at the end of the search | 7 | 15 | 3 | | amplitude bench |
+| Core current after the amplitude loop (mA) | 2.63 | 3.14 | 2.44 | 1.5 to 4.5 (plan) | amplitude bench |
+| Tail step at the hand-over (µA) | 6.2 | 12.3 | -3.3 | ±100 (own) | amplitude bench |
 | Lowest and highest band frequency (GHz) | 3.353, 4.525 | 3.316, 4.538 | 3.389, 4.497 | at most 3.9, at least 4.1 | vco bench, real bias and loads |
-| Smallest band overlap (% of a step) | 782 | 556 | 1008 | at least 20 | vco bench |
+| Smallest band overlap (% of a step) | 782 | 556 | 1023 | at least 20 | vco bench |
 | Largest band step (MHz) | 64.7 | 78.9 | 50.7 | at most 90 (plan) | vco bench |
 | Tuning below and above vmid, nearest band (MHz) | 242, 265 | 269, 169 | 177, 388 | at least 145 each (plan) | vco bench |
 | Kvco and C3 at the lock point (MHz/V, pF) | 875, 2.08 | 677, 1.52 | 1005, 2.59 | | vco bench, gates settled |
@@ -85,17 +87,17 @@ Every figure below is from the schematic (no layout is drawn yet), with transist
 | Logic bench failures and cases | 0, 9 | | | 0, at least 6 | cocotb around the model |
 | Unknown output bits after reset | 0 | | | 0 | Icarus reset test |
 
-The loop's 100-cycle run at tt took 295,977 time steps and 7.9 CPU minutes; the bench counts 375 transistors in the deck, a count that left out the bias block and the oscillator, whose instances continue on a second line (fixed in 1a2a3f0). The amplitude bench takes about 575,000 steps on 252 transistors and 6 to 7 CPU minutes a sample. The model bench takes 3.5 to 6.8 CPU minutes a corner, and each 10.3-million-cycle temperature ramp 7 to 9 s on one core. The spec check of the run took 1,274 s on 8 cores.
+The loop's 100-cycle run at tt took 295,977 time steps on 488 transistors and 7.9 CPU minutes. The amplitude bench takes about 575,000 steps on 252 transistors and 5.5 to 6.9 CPU minutes a run, 15 runs with mismatch and 3 without. The model bench takes 3.6 to 7.0 CPU minutes a corner, and each 10.3-million-cycle temperature ramp 7 to 9 s on one core. The mismatch spread of the amplitude (up to 9.4%) leaves little of the 10% window.
 
 The oscillator's gain at the lock point is 677 to 1005 MHz/V over the corners, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 3.0 to 3.5 MHz at pump code 1. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode (0.57 ps of 0.66 ps), and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 16 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot shows the phase error and vctrl of the typical-corner lock run of the run of a07b064 against reference cycles, with vctrl sampled at each reference edge. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
+The plot shows the phase error and vctrl of the typical-corner lock run against reference cycles, from a run of `.ci/run` on commit a07b064, whose loop figures the run of b741972 repeated exactly, with vctrl sampled at each reference edge. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The plot shows the estimated phase noise at the oscillator by source at tt, closed loop, with the free-running oscillator dashed, from the model bench's noise budget in the run of a07b064 (an estimate from .noise and impulse sensitivity, schematic). It is generated by `benches/plot_phase_noise.py` from that run's `noise_spectra.csv` (`make noise-plot`).
+The plot shows the estimated phase noise at the oscillator by source at tt, closed loop, with the free-running oscillator dashed, from the model bench's noise budget in a run of `.ci/run` on commit a07b064, whose figures the run of b741972 repeated (an estimate from .noise and impulse sensitivity, schematic). It is generated by `benches/plot_phase_noise.py` from that run's `noise_spectra.csv` (`make noise-plot`).
 
 ## Getting started
 
