@@ -49,7 +49,7 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with transistor-level ngspice runs or with the phase-domain model where the Source column says so. They come from a run of `.ci/run` on a clean clone of commit b741972 (which runs `make test` and so `signoff run signoff/alktankclock.toml`) on 2026-12-22. Its spec check passed 65 of 70 items in 1,894 s on 8 cores. Four of the others were the rows in `signoff/pending`, and the fifth was the pending row of the amplitude, which that run met at every corner and sample, so the row was removed afterwards (7344ce7). Rows of the specification that need the regulator, the layout or the logic's flow are not measured and stand in `signoff/pending`.
+Every figure below is from the schematic (no layout is drawn yet), with transistor-level ngspice runs or with the phase-domain model where the Source column says so. They come from a run of `.ci/run` on a clean clone of commit b741972 (which runs `make test` and so `signoff run signoff/alktankclock.toml`) on 2026-12-22. Its spec check passed 65 of 70 items in 1,894 s on 8 cores. Four of the others were the rows in `signoff/pending`, and the fifth was the pending row of the amplitude, which that run met at every corner and sample, so the row was removed afterwards (7344ce7). Its fault check caught c1_tenth (phase_margin) and gm_search_early (logic_bench). The patch of bias_string_mirror_short no longer applied to the bias block, and under bank_switch_gate_low the vco bench stopped at ss_hot on its gate-settling limit instead of judging band_overlap, so the patch was regenerated and the vco bench allows six settling runs in place of four (see the vco bench note). The whole run took about 2,680 s on 8 cores, part of it with other runs on the machine. Rows of the specification that need the regulator, the layout or the logic's flow are not measured and stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
