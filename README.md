@@ -64,7 +64,7 @@ Every figure below is from the schematic (no layout is drawn yet), with transist
 | Random jitter, 10 kHz to 40 MHz (ps rms) | 0.66 | | | at most 1.5 at tt | model, estimate from .noise and impulse sensitivity |
 | Oscillator phase noise at 1 MHz (dBc/Hz) | -94.1 | | | at most -110 (stretch), missed | model, estimate |
 | Cold start to lock (µs) | 34.8 | 34.6 | 34.8 | at most 40 (stretch) | model with the logic in cocotb |
-| Reference spur (dBc) | -71.5 | -77.2 | -62.8 | at most -40 | spur bench, transistors with Kvco measured |
+| Reference spur (dBc) | -71.5 | -77.2 | -62.8 | at most -40 | spur bench: PFD, pump, filter, varactor, coil and bias on transistors with Kvco measured, but the core's centre tap held by a 20 Ω resistor to an ideal 0.7 V source in place of vco_core (listed in `signoff/pending`) |
 | Amplitude after both calibrations, against 800 mV (%) | 1.04 | 0.09 | 1.27 | ±10 | amplitude bench from the logic's reset, transistors, no mismatch |
 | The same over 5 mismatch samples (%) | -4.8 to 9.4 | -5.9 to 8.1 | -4.7 to 9.4 | ±10 | amplitude bench, fixed seeds |
 | Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench |
