@@ -3,12 +3,12 @@
 CONFIG := signoff/alktankclock.toml
 PYTHON ?= python3
 
-.PHONY: all lock plot noise-plot development crossings test pytest signoff rtl clean
+.PHONY: all lock layout layout-plot plot noise-plot development crossings test pytest signoff rtl clean
 
 all: lock
 
 # Typical-corner lock of the whole loop on transistors
-lock: rtl
+lock: rtl layout
 	signoff sim $(CONFIG) loop --corner tt
 
 # Development runs with behavioural stand-ins, not signed off (CUT is vco, div2, buffer or div16)
@@ -21,7 +21,7 @@ plot:
 	$(PYTHON) benches/plot_lock.py build/signoff/alktankclock.sim.loop/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
 
 # Phase noise by source from a typical-corner model run
-noise-plot:
+noise-plot: layout
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) benches/plot_phase_noise.py build/signoff/alktankclock.sim.model/spec/model/tt/noise_spectra.csv doc/phase_noise.png
 
@@ -30,6 +30,23 @@ CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 CROSSING_BENCHES := pfd pump pump_off bias vco detector comparator amplifier amplitude_loop div2_range div_chain tspc_speed
 crossings: rtl
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 8
+
+# Drawn oscillator core: GDS, Magic's extraction, then its parallel fingers merged for simulation
+layout: build/extracted/vco_core_merged.spice
+
+build/gds/vco_core.gds: layout/vco_core.py
+	mkdir -p build/gds
+	$(PYTHON) layout/vco_core.py $@
+
+build/extracted/vco_core.spice: build/gds/vco_core.gds spice/vco_core.sp layout/extract.toml
+	rm -f $@
+	signoff extract layout/extract.toml vco_core
+
+build/extracted/vco_core_merged.spice: build/extracted/vco_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< spice/vco_core.sp vco_core $@
+
+layout-plot: build/gds/vco_core.gds
+	$(PYTHON) layout/plot_layout.py $< doc/vco_core_layout.png
 
 # Lock detector for the co-simulation
 rtl: build/rtl/lock_detector.vvp
@@ -43,8 +60,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# Every configuration in signoff/, each run whole; the drawn core's first
+signoff: rtl layout
+	status=0; for config in signoff/vco_core.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -16,12 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from pll import ngspice, waveform  # noqa: E402
+from pll import netlist, ngspice, waveform  # noqa: E402
 from loop import transistors  # noqa: E402
 
 PERIOD = 8e-9
 TANK_PERIOD = 250e-12
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 30
 SET_PEAK = 0.8
 VMID = 0.85
 VBIAS_VAR = 1.25
@@ -40,7 +40,6 @@ HANDOVER_SPAN = 1e-9
 # buffer, whose output stands in for it with the four 2/0.15 clock gates of its first stage.
 UNUSED = ("xpfd", "xcp", "xdiv16")
 TSPC_CLOCK_LOAD = 14e-15
-TAIL = "@m.xpll.xvco.xcore.xtail.msky130_fd_pr__pfet_01v8_lvt[id]"
 GM_BITS = [f"gm_en{k}" for k in range(4)]
 
 # Pins of pll that the logic drives, with their level while the logic is in reset
@@ -261,10 +260,16 @@ class SourceSequence:
         return None
 
 
+def tail_devices(corner):
+    """The core tail's devices, drain on ct and gate on core_bias, in the corner's netlist."""
+    return netlist.mosfets(corner["netlist"], "vco_core", drain="ct", gate="core_bias")
+
+
 def deck_body(corner, top, logic):
     vdd = corner["vdd"]
+    tail = [f"@m.xpll.xvco.xcore.{instance}.m{kind}[id]" for instance, kind, _ in tail_devices(corner)]
     saves = ["v(xpll.outp)", "v(xpll.outn)", "v(cmp_out)", "v(cmp_clk)", "v(amp_enable)", "v(sel_check)", "v(core_enable)",
-             "v(xpll.peak)", "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", TAIL, "i(vvcore)"]
+             "v(xpll.peak)", "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", *tail, "i(vvcore)"]
     saves += [f"v({bit})" for bit in GM_BITS] + logic.VECTORS
     lines = [
         top,
@@ -296,7 +301,8 @@ def deck_body(corner, top, logic):
         f".ic v(xpll.vctrl)={VMID:g} v(xpll.vtune)={VMID:g} v(xpll.xfilter.zero)={VMID:g}",
         " ".join([".ic"] + [f"v(xpll.xvco.xvaractor.{node})={level:g}" for node, level in
                             (("gate_p", VBIAS_VAR), ("gate_n", VBIAS_VAR), ("xvar_p.p2", VMID), ("xvar_n.p2", VMID))]),
-        ".options method=trap rshunt=1e13 reltol=1e-4",
+        # KLU took 17% off a 400 ns stretch of this deck against the default sparse solver
+        ".options method=trap rshunt=1e13 reltol=1e-4 klu",
         " ".join([".save"] + saves),
     ]
     return "\n".join(lines)
@@ -322,7 +328,8 @@ def run(args):
     body = deck_body(corner, top, logic)
 
     # Whole run
-    control = f"let diff = v(xpll.outp) - v(xpll.outn)\nlet tail = {TAIL}"
+    control = (f"let diff = v(xpll.outp) - v(xpll.outn)\n"
+               f"let tail = {netlist.current('xpll.xvco.xcore', tail_devices(corner))}")
     # ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which made
     # 45% of the oscillator's steps shorter than the 5 ps limit. xtrtol keeps the default for the analog part.
     step = TANK_PERIOD / args.steps_per_cycle

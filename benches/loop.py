@@ -204,8 +204,8 @@ class Deck:
             self.logic(enable_at) if self.logic else "",
             # The kit's varactor keeps its charge on an internal node. With the gates preset, the operating
             # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. reltol
-            # 1e-4 avoids a time-step failure seen at one of d_cosim's events.
-            ".options method=trap rshunt=1e13 reltol=1e-4",
+            # 1e-4 avoids a time-step failure seen at one of d_cosim's events. KLU is the faster solver here.
+            ".options method=trap rshunt=1e13 reltol=1e-4 klu",
         ]
         return "\n".join(lines)
 
@@ -375,7 +375,8 @@ def run(cut, cycles):
 
     # The model's own 1 ns step from the blocks measured at this corner, on the same band
     if cut is None:
-        params, _, _ = model_corner.characterise(corner)
+        # the step runs at the corner's temperature, so the oscillator is measured there alone
+        params, _, _ = model_corner.characterise(corner, every_temperature=False)
         modelled = phase_step(params, corner["temp"], PHASE_STEP, cycles, band=band)
         difference = model_difference(modelled, errors, PHASE_STEP)
         np.savetxt(corner["dir"] / "model_cycles.csv", np.column_stack([np.arange(cycles), errors, modelled]),

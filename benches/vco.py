@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pll import ngspice, waveform  # noqa: E402
+from pll import netlist as netlists, ngspice, waveform  # noqa: E402
 
 VMID = 0.85
 WINDOW_LOW, WINDOW_HIGH = 0.45, 1.25
@@ -46,8 +46,7 @@ WORKERS = 2
 GATES = ("xvco.xvaractor.gate_p", "xvco.xvaractor.gate_n")
 GATE_GUESS = VMID + 0.3
 BIAS_NODES = ("vmid", "vbias_var", "vset", "fixed_bias", "cell_bias")
-REPLICAS = {"fixed": "m.xvco.xcore.xfixed.msky130_fd_pr__pfet_01v8_lvt",
-            "cell": "m.xvco.xcore.xcell_ref.msky130_fd_pr__pfet_01v8_lvt"}
+REPLICAS = {"fixed": "fixed_bias", "cell": "cell_bias"}
 
 
 def _bits(code, count=4):
@@ -233,7 +232,7 @@ def bias_point(header, netlist, vdd, vcore, folder, temperature=None):
                 guess=bias_guess(header, netlist, vdd, folder, temperature))
     body = body.replace("vprecharge precharge 0 0", f"vprecharge precharge 0 {vdd:g}")
     prints = [f"print v({node})" for node in BIAS_NODES]
-    prints += [f"let i_{key} = @{device}[id]" for key, device in REPLICAS.items()]
+    prints += [f"let i_{key} = {replica_current(netlist, node)}" for key, node in REPLICAS.items()]
     prints += [f"print i_{key}" for key in REPLICAS]
     # two AC points after the prints, because wrdata needs two rows and an AC run reuses the point
     prints.append("ac dec 1 1e3 1e4")
@@ -248,20 +247,16 @@ def bias_point(header, netlist, vdd, vcore, folder, temperature=None):
     return found
 
 
+def replica_current(netlist, node):
+    """ngspice expression for the current of the core's diode-connected replica on node."""
+    return netlists.current("xvco.xcore", netlists.mosfets(netlist, "vco_core", drain=node, gate=node))
+
+
 def pair_devices(netlist):
     """Instance paths of the cross-coupled NMOS in vco_core, for their operating-point gm."""
-    text = Path(netlist).read_text()
-    body = re.search(r"(?ims)^\.subckt\s+vco_core\b(.*?)^\.ends", text)
-    if not body:
-        raise ngspice.SimulationError("vco_core is not in the netlist")
-    devices = []
-    for line in body[1].splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x"):
-            continue
-        model = next((word for word in words[1:] if "nfet" in word.lower()), None)
-        if model and {words[1].lower(), words[2].lower()} == {"outp", "outn"}:
-            devices.append(f"m.xvco.xcore.{words[0].lower()}.m{model.lower()}")
+    devices = [f"m.xvco.xcore.{instance}.m{kind}"
+               for drain, gate in (("outp", "outn"), ("outn", "outp"))
+               for instance, kind, _ in netlists.mosfets(netlist, "vco_core", drain=drain, gate=gate, model="nfet")]
     if not devices:
         raise ngspice.SimulationError("no cross-coupled NMOS found in vco_core")
     return devices
@@ -281,6 +276,11 @@ def small_signal(header, netlist, vdd, vcore, folder, band, frequency, gm_code=G
                 guess=bias_guess(header, netlist, vdd, folder, temperature))
     body = body.replace("ikick outn outp pulse(0 1m 10p 10p 10p 100p 1)", "iprobe outn outp dc 0 ac 1")
     body = body.replace("vprecharge precharge 0 0", f"vprecharge precharge 0 {vdd:g}")
+    # From the default gmin of 1e-12 S the operating point needed gmin stepping on some bands, and
+    # the varactor's model overflowed (cosh) in the dynamic steps before true gmin stepping found
+    # the point. A gmin of 1e-15 S reaches the same point directly (c_tune and the resonance
+    # conductance agreed to 5 digits). rshunt at 1e12 Ohm is negligible at the AC runs' frequencies.
+    body = body.replace("rshunt=1e15", "rshunt=1e12 gmin=1e-15 itl1=1000")
     gm_sum = " + ".join(f"@{device}[gm]" for device in devices)
     control = "\n".join([
         # release the precharge, starting from the point found with the gates tied

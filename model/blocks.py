@@ -385,15 +385,22 @@ def dividers(corner):
 
 # all blocks
 
-def measure(corner, log=print):
-    """Every block at the corner, as the model's parameter dict, with the raw figures beside it."""
+def measure(corner, log=print, every_temperature=True):
+    """Every block at the corner, as the model's parameter dict, with the raw figures beside it.
+
+    Without every_temperature the oscillator is measured at the corner's temperature alone and
+    its row stands for the three, which serves runs at that temperature only: the rows are
+    joined by interpolation through each temperature, so the corner's row is the same either way.
+    """
     log(f"model blocks at {corner['name']}: vdd {corner['vdd']} V, {corner['temp']:g} C", flush=True)
     gm_code = search(corner)
     log(f"  Gm search stops on code {gm_code}", flush=True)
+    nearest = min(TEMPERATURES, key=lambda t: abs(t - corner["temp"]))
     tanks = {}
-    for temperature in TEMPERATURES:
+    for temperature in TEMPERATURES if every_temperature else (nearest,):
         tanks[temperature] = oscillator(corner, temperature, gm_code)
-    here = tanks[min(TEMPERATURES, key=lambda t: abs(t - corner["temp"]))]
+    here = tanks[nearest]
+    tanks = {t: tanks.get(t, here) for t in TEMPERATURES}
     rows = [tanks[t]["row"] for t in TEMPERATURES]
 
     # lock voltage of the nearest band at the corner's temperature, for the small-signal points

@@ -78,9 +78,9 @@ def cold_start(params_path, temperature, folder, log=print):
     raise RuntimeError(f"the cold start gave no lock_time_us (exit {done.returncode}); see {folder}/cold_start.log")
 
 
-def characterise(corner, log=print):
+def characterise(corner, log=print, every_temperature=True):
     """Measure the blocks and write the corner's parameters to the run folder."""
-    params, figures = blocks.measure(corner, log)
+    params, figures = blocks.measure(corner, log, every_temperature)
     path = corner["dir"] / "model_params.json"
     save_params(params, path)
     (corner["dir"] / "model_blocks.json").write_text(json.dumps(figures, indent=1, default=_plain) + "\n")

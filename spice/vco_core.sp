@@ -15,8 +15,6 @@ xtail ct core_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=100 ad
 xfixed fixed_bias fixed_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * two 4 um fingers, 60 uA
 xcell_ref cell_bias cell_bias vcore vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* wire estimate
-cw_ct ct vss 10f
 
 * Gm cell 0
 * twenty 4 um replica fingers for 0.6 mA
@@ -87,8 +85,9 @@ xcell_inv_n3 cell_off3 gm_en3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 
 xbank_cap_p0 outp bank_p0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1
 * matches xbank_cap_p0
 xbank_cap_n0 outn bank_n0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1
-* Q near 25 at 4 GHz with its pair of capacitors
-xbank_switch0 bank_p0 band0 bank_n0 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Q near 50 at 4 GHz with its pair of capacitors. Every bit's switch scales with its capacitors, so
+* that the off capacitance takes the same share of each bit and the steps stay binary once drawn.
+xbank_switch0 bank_p0 band0 bank_n0 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * about 20 kOhm, reverse-biases the junctions while off
 xbank_bias_p0 bank_p0 band_off0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * matches xbank_bias_p0
@@ -100,11 +99,11 @@ xbank_inv_n0 band_off0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 a
 
 * band bit 1
 * 131 fF, 2 bank units
-xbank_cap_p1 outp bank_p1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 mf=1
+xbank_cap_p1 outp bank_p1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1 m=2
 * matches xbank_cap_p1
-xbank_cap_n1 outn bank_n1 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 mf=1
-* Q near 25 at 4 GHz with its pair of capacitors
-xbank_switch1 bank_p1 band1 bank_n1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xbank_cap_n1 outn bank_n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1 m=2
+* twice bit 0's switch
+xbank_switch1 bank_p1 band1 bank_n1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 * about 20 kOhm, reverse-biases the junctions while off
 xbank_bias_p1 bank_p1 band_off1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * matches xbank_bias_p1
@@ -116,11 +115,11 @@ xbank_inv_n1 band_off1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 a
 
 * band bit 2
 * 258 fF, 4 bank units
-xbank_cap_p2 outp bank_p2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
+xbank_cap_p2 outp bank_p2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1 m=4
 * matches xbank_cap_p2
-xbank_cap_n2 outn bank_n2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 mf=1
-* Q near 25 at 4 GHz with its pair of capacitors
-xbank_switch2 bank_p2 band2 bank_n2 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xbank_cap_n2 outn bank_n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1 m=4
+* four times bit 0's switch
+xbank_switch2 bank_p2 band2 bank_n2 vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 * about 20 kOhm, reverse-biases the junctions while off
 xbank_bias_p2 bank_p2 band_off2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 * matches xbank_bias_p2
@@ -132,10 +131,10 @@ xbank_inv_n2 band_off2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 a
 
 * band bit 3
 * 513 fF, 8 bank units
-xbank_cap_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1
+xbank_cap_p3 outp bank_p3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1 m=8
 * matches xbank_cap_p3
-xbank_cap_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 mf=1
-* Q near 50 at 4 GHz with its pair of capacitors, because the Gm search runs with this bit on
+xbank_cap_n3 outn bank_n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mf=1 m=8
+* eight times bit 0's switch
 xbank_switch3 bank_p3 band3 bank_n3 vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.6 ps=283.2
 * about 20 kOhm, reverse-biases the junctions while off
 xbank_bias_p3 bank_p3 band_off3 vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -147,11 +146,8 @@ xbank_inv_p3 band_off3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=
 xbank_inv_n3 band_off3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fixed tank capacitance
-* 0.23 pF, sets the top band near 4.35 GHz and leaves room for extracted wiring
-xpad outp outn sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7 mf=1
+* 0.09 pF: cut from 0.23 pF by the drawn core's wiring, about 0.1 pF across the tank, and by the
+* larger switches' off capacitance, so that 4.0 GHz at vmid falls on band 1 or above at ff_cold
+xpad outp outn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 mf=1
 
-* wire estimate
-cw_outp outp vss 8f
-* wire estimate
-cw_outn outn vss 8f
 .ends vco_core
