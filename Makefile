@@ -3,7 +3,7 @@
 CONFIG := signoff/alktankclock.toml
 PYTHON ?= python3
 
-.PHONY: all lock layout layout-plot plot noise-plot development crossings test pytest signoff rtl clean
+.PHONY: all lock layout layout-plot tuning-plot plot noise-plot development crossings test pytest signoff rtl clean
 
 all: lock
 
@@ -24,6 +24,12 @@ plot:
 noise-plot: layout
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) benches/plot_phase_noise.py build/signoff/alktankclock.sim.model/spec/model/tt/noise_spectra.csv doc/phase_noise.png
+
+# Tuning curves of the extracted core from a typical-corner vco run
+tuning-plot: layout
+	signoff sim $(CONFIG) vco --corner tt
+	$(PYTHON) benches/plot_tuning.py build/signoff/alktankclock.sim.vco/spec/vco/tt/tuning.csv doc/tuning_curves.png \
+		"vco bench at tt, extracted core, real bias and loads"
 
 # Each block's shortest bench at the corner crossings, outside CI (results go in doc/crossings.md)
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high

@@ -301,8 +301,9 @@ def deck_body(corner, top, logic):
         f".ic v(xpll.vctrl)={VMID:g} v(xpll.vtune)={VMID:g} v(xpll.xfilter.zero)={VMID:g}",
         " ".join([".ic"] + [f"v(xpll.xvco.xvaractor.{node})={level:g}" for node, level in
                             (("gate_p", VBIAS_VAR), ("gate_n", VBIAS_VAR), ("xvar_p.p2", VMID), ("xvar_n.p2", VMID))]),
-        # KLU took 17% off a 400 ns stretch of this deck against the default sparse solver
-        ".options method=trap rshunt=1e13 reltol=1e-4 klu",
+        # KLU took 17% off a 400 ns stretch of this deck, but one mismatch sample then stopped at
+        # core_enable on a time step too small, after the varactor's model overflowed (cosh)
+        ".options method=trap rshunt=1e13 reltol=1e-4",
         " ".join([".save"] + saves),
     ]
     return "\n".join(lines)

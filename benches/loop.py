@@ -204,8 +204,8 @@ class Deck:
             self.logic(enable_at) if self.logic else "",
             # The kit's varactor keeps its charge on an internal node. With the gates preset, the operating
             # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. reltol
-            # 1e-4 avoids a time-step failure seen at one of d_cosim's events. KLU is the faster solver here.
-            ".options method=trap rshunt=1e13 reltol=1e-4 klu",
+            # 1e-4 avoids a time-step failure seen at one of d_cosim's events.
+            ".options method=trap rshunt=1e13 reltol=1e-4",
         ]
         return "\n".join(lines)
 

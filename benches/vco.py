@@ -262,53 +262,37 @@ def pair_devices(netlist):
     return devices
 
 
-def small_signal(header, netlist, vdd, vcore, folder, band, frequency, gm_code=GM_ALL,
-                 core_current=None, name=None, temperature=None, vtune=VMID):
-    """Tank parallel resistance and control-node capacitance at vtune (vmid unless given), from AC runs.
+def control_capacitance(header, netlist, vdd, folder, vtune, tank_level, temperature=None):
+    """Capacitance at vtune (F) at C3_FREQUENCY, from an AC run of the varactor on the bias block.
 
-    The differential admittance at resonance holds the pair's -gm/4 for each device, so
-    their operating-point gm is added back: what remains is the coil, bank, varactor,
-    loads and the pair's output conductance.
+    The tank stands as a source at its mean level. An AC run of the whole oscillator gave the
+    same figure where its operating point converged, but that point needed gmin stepping on
+    some bands and corners, where the varactor's model overflowed (cosh).
     """
-    name = name or f"ac_b{band}_g{gm_code}"
-    devices = pair_devices(netlist)
-    body = deck(vdd, vcore, band, vtune, gm_code, core_current, temperature=temperature,
-                guess=bias_guess(header, netlist, vdd, folder, temperature))
-    body = body.replace("ikick outn outp pulse(0 1m 10p 10p 10p 100p 1)", "iprobe outn outp dc 0 ac 1")
-    body = body.replace("vprecharge precharge 0 0", f"vprecharge precharge 0 {vdd:g}")
-    # From the default gmin of 1e-12 S the operating point needed gmin stepping on some bands, and
-    # the varactor's model overflowed (cosh) in the dynamic steps before true gmin stepping found
-    # the point. A gmin of 1e-15 S reaches the same point directly (c_tune and the resonance
-    # conductance agreed to 5 digits). rshunt at 1e12 Ohm is negligible at the AC runs' frequencies.
-    body = body.replace("rshunt=1e15", "rshunt=1e12 gmin=1e-15 itl1=1000")
-    gm_sum = " + ".join(f"@{device}[gm]" for device in devices)
-    control = "\n".join([
-        # release the precharge, starting from the point found with the gates tied
-        "alter vprecharge dc=0",
-        "op",
-        f"let gm_pairs = {gm_sum}",
-        "print gm_pairs",
-        "alter iprobe acmag=0",
-        "alter vtune acmag=1",
-        f"ac lin 1 {C3_FREQUENCY:g} {C3_FREQUENCY:g}",
-        f"let c_tune = imag(-i(vtune)) / (2 * 3.14159265 * {C3_FREQUENCY:g})",
-        "print c_tune",
-        "alter vtune acmag=0",
-        "alter iprobe acmag=1",
-        f"ac lin 401 {0.8 * frequency:g} {1.2 * frequency:g}",
-        "let z = v(outp) - v(outn)",
-        "let yr = real(1 / z)",
-        "let yi = imag(1 / z)",
-        "meas ac g_resonance find yr when yi=0",
-        "meas ac f_resonance when yi=0",
+    guess = bias_guess(header, netlist, vdd, folder, temperature)
+    body = "\n".join([
+        f"vsupply vdd 0 {vdd:g}",
+        f"vtune vtune 0 dc {vtune:.6g} ac 1",
+        f"vtank tank 0 {tank_level:.4f}",
+        "vprecharge precharge 0 0",
+        "xvaractor tank tank vtune vbias_var precharge vdd 0 varactor",
+        *BIAS_LOADS,
+        "xfixed_load fixed_bias fixed_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xcell_load cell_bias cell_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        "xdiv_load ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16",
+        "xdet_load ibias_det ibias_det 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=20 ad=1.45 as=1.595 pd=15.8 ps=17.38",
+        *nodeset(guess | {"xvaractor.gate_p": guess["vbias_var"], "xvaractor.gate_n": guess["vbias_var"],
+                          "xvaractor.xvar_p.p2": vtune, "xvaractor.xvar_n.p2": vtune}),
+        ".option rshunt=1e15",
+        "" if temperature is None else f".temp {temperature:g}",
     ])
-    _, text = ngspice.run(name, body, folder, ["yr", "yi"], "op", includes=[header, netlist], control=control)
-    found = ngspice.measures(text, ["g_resonance", "f_resonance", "gm_pairs", "c_tune"])
-    conductance = found["g_resonance"] + found["gm_pairs"] / 4
-    if conductance <= 0:
-        raise ngspice.SimulationError(f"tank conductance {conductance:g} S is not positive")
-    return {"rp_ohm": 1 / conductance, "f_resonance_hz": found["f_resonance"],
-            "gm_pairs_s": found["gm_pairs"], "c3_f": found["c_tune"]}
+    control = "let c_tune = imag(-i(vtune)) / (2 * 3.14159265 * frequency)\nlet c_first = c_tune[0]\nprint c_first"
+    _, text = ngspice.run("control_capacitance", body, folder, ["vtune"], f"ac lin 3 {C3_FREQUENCY:g} {2 * C3_FREQUENCY:g}",
+                          includes=[header, netlist], control=control)
+    found = ngspice.measures(text, ["c_first"])
+    if found["c_first"] <= 0:
+        raise ngspice.SimulationError(f"control capacitance {found['c_first']:g} F is not positive")
+    return found["c_first"]
 
 
 def gate_noise(header, netlist, vdd, folder, vtune, tank_level, temperature=None):
@@ -501,6 +485,10 @@ def main():
     # every band at the window's ends and middle
     window = (WINDOW_LOW, vmid, WINDOW_HIGH)
     results = bench.many([(band, vtune) for vtune in window for band in range(16)])
+    with open(folder / "tuning.csv", "w") as table:
+        table.write("band,vtune_v,frequency_hz,amplitude_v\n")
+        for (band, vtune), result in sorted(results.items()):
+            table.write(f"{band},{vtune:.4f},{result['frequency_hz']:.6e},{result['amplitude_v']:.4f}\n")
     middle = {band: results[band, vmid]["frequency_hz"] for band in range(16)}
     top = {band: max(results[band, v]["frequency_hz"] for v in window) for band in range(16)}
     bottom = {band: min(results[band, v]["frequency_hz"] for v in window) for band in range(16)}
@@ -528,9 +516,9 @@ def main():
     kvco_lock = bench.gain(band_4g, lock_vtune)
     print(f"  lock point: band {band_4g}, vtune {lock_vtune:.4f} V, Kvco {kvco_lock / 1e6:.0f} MHz/V", flush=True)
 
-    # tank loss and control node by AC at the lock point
-    print(f"  AC runs at band {band_4g}", flush=True)
-    ac = small_signal(header, netlist, vdd, vcore, folder, band_4g, lock["frequency_hz"], bench.gm_code, vtune=lock_vtune)
+    # control node capacitance at the lock point, varactor on the bias block
+    print(f"  control node at band {band_4g}", flush=True)
+    c3 = control_capacitance(header, netlist, vdd, folder, lock_vtune, lock["tank_level_v"])
 
     # gate network noise at the lock point
     density = gate_noise(header, netlist, vdd, folder, lock_vtune, lock["tank_level_v"])
@@ -554,8 +542,8 @@ def main():
         "amplitude_min_mv": min(result["amplitude_v"] for result in results.values()) * 1e3,
         "lock_vtune_v": lock_vtune,
         "kvco_lock_mhz_per_v": kvco_lock / 1e6,
-        "c3_pf": ac["c3_f"] * 1e12,
-        "rp_ohm": ac["rp_ohm"],
+        "c3_pf": c3 * 1e12,
+        "rp_lock_ohm": math.pi * lock["amplitude_v"] / (2 * (lock["supply_a"] - replicas)),
         "gate_noise_nv": density * 1e9,
         "gate_noise_dbc": phase_noise_dbc(kvco_lock, density),
         "gate_residual_max_mv": max(bench.residuals) * 1e3,

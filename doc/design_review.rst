@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S8. The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S8. The drawn core was reviewed against its extraction (L1 to L3). The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,18 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - serious
      - The sequencer waits 128 reference cycles after core_enable before the search's first strobe.
      - ``amplitude`` bench from the logic's reset: the search ends on codes 7, 15 and 3 at tt, ss_hot and ff_cold; rows ``amplitude``, ``amplitude_pass`` and ``amplitude_tail_step``.
+   * - L1
+     - On the extracted core, band 8 ran above band 7 at tt, because the MSB's switch, doubled for Q at the search band, and its plates' capacitance to the substrate took more than one LSB step from the MSB's weight.
+     - blocking
+     - Every bank switch scaled with its capacitors (32, 64, 128 and 256 µm), so the off capacitance takes the same share of each bit.
+     - ``vco`` bench on the extracted core: rows ``band_overlap`` and ``band_step``, and the fault ``bank_switch_gate_low``, now planted in the schematic and the drawing alike.
+   * - L2
+     - The drawn tank wiring (about 140 fF on outp and on outn, 165 fF on ct) lowered the top band from 4.63 to 4.29 GHz at tt, and with the larger switches 4.0 GHz at vmid fell on band 0 at ff_cold.
+     - serious
+     - The fixed capacitor xpad cut from 10.7 to 6.5 µm square (0.23 to 0.09 pF).
+     - ``core`` bench of the drawn core's own configuration (row ``core_top_band``), and the ``vco`` bench's band rows on the extracted core.
+   * - L3
+     - Magic extracts each finger as a device, 381 MOSFETs where the schematic has 50, which would slow every bench that holds the core.
+     - minor
+     - ``layout/merge_fingers.py`` merges parallel fingers into multi-finger devices and keeps every wiring capacitor; signoff simulates that netlist as the core's extraction after matching it to the schematic.
+     - The ``pex`` and ``lvs`` checks of both configurations, and ``tests/test_merge_fingers.py``.

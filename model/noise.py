@@ -633,6 +633,8 @@ def tank_loss(corner, point, carrier):
     body = vco.deck(corner["vdd"], corner["vcore"], point["band"], point["vtune"], point["gm_code"], guess=guess)
     body = re.sub(r"(?m)^ikick .*$", "iprobe outn outp dc 0 ac 1", body)
     body = re.sub(r"(?m)^vtune vtune 0 .*$", f"vtune vtune 0 dc {point['vtune']:.6g} ac 0", body)
+    # as in the vco bench's AC runs: a small gmin keeps the varactor's model out of gmin stepping
+    body = body.replace("rshunt=1e15", "rshunt=1e12 gmin=1e-15 itl1=1000")
     gm_sum = " + ".join(f"@{device}[gm]" for device in vco.pair_devices(corner["netlist"]))
     control = "\n".join([
         f"let gm_pairs = {gm_sum}", "print gm_pairs",

@@ -101,17 +101,29 @@ The plot shows the estimated phase noise at the oscillator by source at tt, clos
 
 ## Getting started
 
-You need the `signoff` command (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. On a fresh machine of this kind, run:
+You need the `signoff` command (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout (which signoff runs for the drawn core's checks), the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. On a fresh machine of this kind, run:
 
     python3 -m pip install -r requirements.txt
     make          # the main job: the whole loop on transistors locking at the typical corner
-    make test     # the pytest tests, then signoff run signoff/alktankclock.toml
+    make test     # the pytest tests, the drawn core's layout, then signoff run on each configuration in signoff/
 
-`make` runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+`make` builds the drawn core (`make layout`) and runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml BENCH --corner tt`. The development runs of the loop, with the oscillator and dividers behavioural from a cut point on, are `make development CUT=vco` (or `div2`, `buffer`, `div16`), which runs `benches/development.toml`. They are not signed off.
 
-`make crossings` runs each block's shortest bench at the four corner crossings outside CI (`benches/crossings.toml`), and `python3 benches/crossings_report.py VALUES_CSV doc/crossings.md` writes the record from that run's `values.csv`. `make noise-plot` redraws the phase-noise plot from a typical-corner model run.
+`make crossings` runs each block's shortest bench at the four corner crossings outside CI (`benches/crossings.toml`), and `python3 benches/crossings_report.py VALUES_CSV doc/crossings.md` writes the record from that run's `values.csv`. `make noise-plot` redraws the phase-noise plot from a typical-corner model run, `make tuning-plot` the tuning curves from a typical-corner vco run, and `make layout-plot` the picture of the drawn core.
+
+## The drawn core
+
+vco_core is the one drawn block. `layout/vco_core.py` draws it with gdstk, and `make layout` writes `build/gds/vco_core.gds`, extracts it with Magic through `signoff extract` (capacitance only, `layout/extract.toml`), and merges the extraction's parallel fingers into multi-finger devices with `layout/merge_fingers.py`. The cell is 79.6 by 134.1 µm (10,678 µm²).
+
+![vco_core layout](doc/vco_core_layout.png)
+
+The picture is drawn from the GDS by `layout/plot_layout.py` (`make layout-plot`). The coil's ports (outp, outn, ct) are at the top edge, and outp and outn run down the cell on 4 µm met5 spines over the bank. The cross-coupled pair is a common-centroid array (ABBABAAB) with a shorted dummy at each end, gates strapped top and bottom, inside its own substrate guard ring. The four Gm cells sit two on each side of the tank's axis, the right pair drawn as the mirror of the left. The bank is built from 5.6 µm unit MIM capacitors in groups of 1, 2, 4 and 8 a side, mirrored about the axis, with each bit's switch, bias resistors and inverter on the axis. The PMOS tails, replicas and switches share an n-well on vcore, and each inverter has a small well on vdd. vss is the only net that taps the substrate.
+
+The drawn core has its own configuration, `signoff/vco_core.toml` (kind analog, with its locked limits). It requires zero errors from Magic's full rules and the kit's KLayout deck, and an LVS match from netgen (62 devices and 17 ports). Its one row, core_top_band, comes from the `core` bench: band 0, the coil's pi model and the varactor with its wells at 1.25 V, every Gm cell on and the tails fed from ideal 28 and 60 µA replica sinks. Its fault, `missing_contact`, leaves out the via from xpad's bottom plate to outn and must fail LVS.
+
+The extraction adds 141 fF of wiring on outp, 140 fF on outn and 165 fF on ct (1,160 fF in all). Magic gives each finger its own device, 381 MOSFETs where the schematic has 50. The merged netlist keeps every wiring capacitor and the junction areas that Magic assigned, and ngspice runs the core bench at tt on it in 1.3 s of CPU against 11.1 s on Magic's netlist, with the frequency within 0.04% (4.6090 against 4.6071 GHz). signoff checks it against the schematic and simulates it as the core's extraction in every bench of `signoff/alktankclock.toml` that holds the core: loop, model, spur, vco, amplitude and detector_tank.
 
 ## The loop bench
 
