@@ -204,8 +204,10 @@ class Deck:
             self.logic(enable_at) if self.logic else "",
             # The kit's varactor keeps its charge on an internal node. With the gates preset, the operating
             # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. reltol
-            # 1e-4 avoids a time-step failure seen at one of d_cosim's events.
-            ".options method=trap rshunt=1e13 reltol=1e-4",
+            # 1e-4 avoids a time-step failure seen at one of d_cosim's events. With the drawn core the
+            # operating point of the Gm search's first trial at tt went to gmin stepping, where the
+            # varactor's model overflowed (cosh); a gmin of 1e-15 S, as in the vco bench's AC runs.
+            ".options method=trap rshunt=1e13 reltol=1e-4 gmin=1e-15",
         ]
         return "\n".join(lines)
 

@@ -39,7 +39,7 @@ def tank_value(row, band, u):
     return tank_basis(band, u, row[6], row[7]) @ np.array([row[0], *row[1:6], row[8]])
 
 
-def fit_tank(band, u, frequency, tolerance=0.002):
+def fit_tank(band, u, frequency, tolerance=0.003):
     """Row of the tank fit at one temperature from points (band, tuning voltage, frequency).
 
     (1 GHz / f)^2 is linear in the tank's capacitance, so it is fitted as an offset, one

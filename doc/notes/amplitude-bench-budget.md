@@ -9,3 +9,5 @@ The first co-simulated run took 463,000 steps. ngspice lowers trtol from 7 to 1 
 The transistor count is over the budget of 120 because the bias block alone now holds 62 transistors and the oscillator's real loads are kept: the CML divider with both CML-to-CMOS buffers (55 transistors). The divide-by-16 is left out and its clock pin is stood in for by 14 fF on the feedback buffer's output, an estimate of its first stage's four 2/0.15 um clock gates. The phase detector and the charge pump are left out, since the pump is disabled and the loop filter is clamped throughout.
 
 Runs at 30 steps a cycle (`--steps-per-cycle 30`) were made at each corner on the nominal circuit and compared with runs at 50 on the same netlist. The settled peak was 807.67 against 807.79 mV at tt, 799.38 against 799.31 mV at ss_hot and 810.28 against 810.05 mV at ff_cold, within 0.03%, and the Gm codes, the hand-over steps and the pass tests agreed. The runs took 229,000 to 278,000 steps, but the CPU time fell only from about 4.2 to between 2.5 and 4.1 minutes on the shared machine. The bench stays at 50 steps, since the mismatch samples were not compared.
+
+With the drawn core and the core-start wait the run is 2,836 ns. The bench now runs at 30 steps a cycle. On the extracted core at tt without mismatch it read an amplitude error of 1.349% at 30 steps against 1.358% at 50 (810.79 against 810.86 mV settled peak, the same Gm code and pass test), in 21.5 against 27.3 CPU minutes on the shared machine (commit 22d61c4's bench, `--steps-per-cycle 50` for the second run). The mismatch samples were not run at 50 steps.

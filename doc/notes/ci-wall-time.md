@@ -1,0 +1,13 @@
+# CI wall time
+
+The clean-clone run of b741972 took about 2,680 s on 8 cores, but CI on 6eb07a6 did not finish within its 7,200 s: it was still in `signoff run signoff/alktankclock.toml` when it was stopped. On the machine of the next session, the amplitude bench took 17 to 18 CPU minutes a sample at 50 steps a cycle where the README had recorded 5.5 to 6.9, and 400 ns of its deck took 133 s of CPU. The model's 10-million-cycle ramps, which run no ngspice, took 9.7 to 11.9 s against 7 to 9 s, so the simulations, not the whole machine, had slowed by a factor of about 2.5, and eight ngspice runs side by side slowed each other further. The amplitude bench alone held 18 runs of that length.
+
+The changes that followed cut the work rather than the checks:
+- The amplitude bench runs at 30 steps a cycle, which the architecture allows where a run at 50 shows the amplitude within 1%: without mismatch at tt on the drawn core the two read 1.349 and 1.358% (see the amplitude bench's budget note).
+- The row amplitude_tail_step takes the same five mismatch samples as the amplitude row, so the three runs without mismatch are gone.
+- The loop bench measures the oscillator for its model comparison at the corner's temperature alone. The model joins its temperature rows by interpolation through each row, so the row at the corner's temperature, which is all the 1 ns step uses, is the same.
+- The time-outs of the long benches were raised to fit the slower machine: loop 120 minutes, model 60, vco 40, amplitude 45 and detector_tank 25.
+
+KLU was tried on the amplitude and loop decks and on the oscillator runs. It took 12 to 17% off, but one amplitude mismatch sample then stopped at core_enable on a time step too small after the varactor's model overflowed, and the same deck with the default solver ran through, so KLU was taken out again.
+
+The clean-clone run of 22d61c4 with these changes still did not end within 120 minutes: its spec check took 6,494 s and its fault check 819 s (two extra amplitude runs shared the machine for 37 of those minutes). The fifteen amplitude samples took 15 to 26 CPU minutes each, about 330 in all, and the loop bench 25 to 33 CPU minutes a corner. Work that is still open: the amplitude bench's run length (the core-start wait and the amplitude loop each take 128 reference cycles at full time resolution), and the faults on the vco and model benches, which rerun those benches at all three corners.
