@@ -52,18 +52,18 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from a run of `.ci/run` on a clean clone of commit 22d61c4 on 2026-12-22, on 8 cores of a machine on which ngspice ran about 2.5 times slower than on the machine of the earlier runs, and with two extra amplitude runs on the same machine for 37 of its minutes. That run did not pass, and it did not end within CI's 120 minutes: its spec check took 6,494 s and its fault check 819 s. It failed on three counts, listed in `signoff/pending`:
 
 - The amplitude's third mismatch sample settled 19.5 to 20.7% high at every corner, with the core current near its 4.5 mA limit. The other twelve samples lay within -5.8 to +6.8%. The drawn core changed the order of the netlist's devices and so the mismatch draws, and this draw puts the peak detector's error beyond the window that the earlier spread (up to 9.4%) had nearly filled. It is a design miss, not a tool fault.
-- At tt the model bench stopped on its own tank-fit check (a point 0.21% off against a limit of 0.2%), and the loop bench on an operating point that needed gmin stepping. Both were mended afterwards (fit limit 0.3%, loop decks at a gmin of 1e-15 S), and typical-corner runs of the mended benches are given below where they finished.
+- At tt the model bench stopped on its own tank-fit check (a point 0.21% off against a limit of 0.2%), and the loop bench on an operating point that needed gmin stepping. Both were mended afterwards (fit limit 0.3%, loop decks at a gmin of 1e-15 S), and the typical-corner figures below come from runs of the mended benches.
 - c1_tenth could not be judged while phase_margin had no figure at tt.
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error magnitude, cycles 90 to 99 (ps) | see below | 15.5 | 10.0 | at most 50 | loop bench, whole loop on transistors, extracted core |
-| Lock detector asserted through cycles 90 to 99 | see below | 1 | 1 | 1 | loop bench, co-simulated lock detector |
-| Model against transistors, 1 ns step (% of the step) | see below | 8.0 | 12.8 | at most 20 | loop bench, model and transistors |
-| Whole-IP power in lock (mW) | see below | 16.1 | 18.1 | at most 36 at tt | loop bench |
-| Lock-voltage preset minus settled vctrl (mV) | see below | 4.8 | -6.3 | within 10 (plan) | loop bench |
+| Phase error magnitude, cycles 90 to 99 (ps) | 5.9 | 15.5 | 10.0 | at most 50 | loop bench, whole loop on transistors, extracted core |
+| Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
+| Model against transistors, 1 ns step (% of the step) | 7.7 | 8.0 | 12.8 | at most 20 | loop bench, model and transistors |
+| Whole-IP power in lock (mW) | 17.0 | 16.1 | 18.1 | at most 36 at tt | loop bench |
+| Lock-voltage preset minus settled vctrl (mV) | -2.1 | 4.8 | -6.3 | within 10 (plan) | loop bench |
 | Bandwidth, open-loop unity gain (MHz) | 3.72 | 3.04 | 3.17 | 2.1 to 3.9 | model, blocks measured at the corner |
 | Phase margin (°) | 60.3 | 65.1 | 58.7 | at least 50 | model |
 | Slips, 2 °C/ms heating and cooling ramps | 0, 0 | 0, 0 | 0, 0 | 0 | model, 10.3 million cycles each way |
@@ -93,7 +93,7 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | Logic bench failures and cases | 0, 9 | | | 0, at least 6 | cocotb around the model |
 | Unknown output bits after reset | 0 | | | 0 | Icarus reset test |
 
-In that run the loop's 100-cycle run took 245,526 steps on 493 transistors and 24.9 CPU minutes at ss_hot, and 33.3 at ff_cold. An amplitude sample took 15 to 26 CPU minutes at 30 steps a cycle, and the vco bench 10 to 24. The model's figures at tt come from a typical-corner run of the mended model bench (`signoff sim signoff/alktankclock.toml model --corner tt`, working tree after 22d61c4). The loop's figures at tt are missing: the typical-corner run of the mended loop bench got past the trial that had failed but had not finished its 100-cycle run when this was written.
+In that run the loop's 100-cycle run took 245,526 steps on 493 transistors and 24.9 CPU minutes at ss_hot, and 33.3 at ff_cold. An amplitude sample took 15 to 26 CPU minutes at 30 steps a cycle, and the vco bench 10 to 24. The model's figures at tt come from a typical-corner run of the mended model bench (`signoff sim signoff/alktankclock.toml model --corner tt`, working tree after 22d61c4). The loop's figures at tt come from a typical-corner run of the mended loop bench on the same working tree (279,790 steps, 35.5 CPU minutes).
 
 The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 3.0 to 3.2 MHz at pump code 1 at ss_hot and ff_cold. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode (0.57 ps of 0.66 ps), and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 16 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
