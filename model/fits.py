@@ -30,20 +30,21 @@ def tank_basis(band, u, centre, width):
     band = np.asarray(band, int)
     u = np.asarray(u, float)
     columns = [np.ones_like(u)] + [((band >> bit) & 1).astype(float) for bit in range(4)]
-    columns += [np.tanh((u - centre) / width), u]
+    columns += [np.tanh((u - centre) / width), u, u * u]
     return np.column_stack(columns)
 
 
 def tank_value(row, band, u):
     """(1 GHz / f)^2 of a fitted row."""
-    return tank_basis(band, u, row[6], row[7]) @ np.array([row[0], *row[1:6], row[8]])
+    return tank_basis(band, u, row[6], row[7]) @ np.array([row[0], *row[1:6], row[8], row[9]])
 
 
-def fit_tank(band, u, frequency, tolerance=0.003):
+def fit_tank(band, u, frequency, tolerance=0.002):
     """Row of the tank fit at one temperature from points (band, tuning voltage, frequency).
 
     (1 GHz / f)^2 is linear in the tank's capacitance, so it is fitted as an offset, one
-    weight a band bit, and the varactor's C-V as a tanh plus a linear term. The tanh's
+    weight a band bit, and the varactor's C-V as a tanh plus a linear and a quadratic term
+    (the quadratic takes up the bend of the extracted core's C-V at -40 C). The tanh's
     centre and width are found by least squares with the rest solved linearly at each try.
     A point off the fit by more than tolerance (relative frequency) fails the fit.
     """
@@ -56,8 +57,9 @@ def fit_tank(band, u, frequency, tolerance=0.003):
     bits = {bit for code in band for bit in range(4) if (code >> bit) & 1}
     if bits != {0, 1, 2, 3}:
         raise FitError("tank fit: every band bit must be set in some point")
-    if np.unique(u).size < 5 or u.size < 12:
-        raise FitError("tank fit: needs five tuning voltages and twelve points or more")
+    # six terms shape the curve in u (offset, tanh amplitude, centre and width, linear, quadratic)
+    if np.unique(u).size < 7 or u.size < 12:
+        raise FitError("tank fit: needs seven tuning voltages and twelve points or more")
     y = (1e9 / frequency) ** 2
 
     def solve(shape):
@@ -76,7 +78,7 @@ def fit_tank(band, u, frequency, tolerance=0.003):
             if best is None or result.cost < best.cost:
                 best = result
     _, weights = solve(best.x)
-    row = [weights[0], *weights[1:5], weights[5], best.x[0], best.x[1], weights[6]]
+    row = [weights[0], *weights[1:5], weights[5], best.x[0], best.x[1], weights[6], weights[7]]
     error = np.max(np.abs(np.sqrt(y / tank_value(row, band, u)) - 1))
     if not np.isfinite(error) or error > tolerance:
         raise FitError(f"tank fit: a point is off by {error * 100:.2f}% of its frequency")

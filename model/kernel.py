@@ -42,7 +42,7 @@ def tank(coefficients, temperatures, band, u, temperature):
     """Oscillator frequency (Hz) and its slope (Hz/V) at tuning voltage u.
 
     Each row of coefficients is the fit of (1 GHz / f)^2 at one temperature: offset, four
-    band-bit weights, tanh amplitude, tanh centre, tanh width and a linear term. The three
+    band-bit weights, tanh amplitude, tanh centre, tanh width, a linear and a quadratic term. The three
     rows are joined by a quadratic in temperature.
     """
     y, dy = 0.0, 0.0
@@ -57,9 +57,9 @@ def tank(coefficients, temperatures, band, u, temperature):
             if (band >> bit) & 1:
                 value += row[1 + bit]
         t = math.tanh((u - row[6]) / row[7])
-        value += row[5] * t + row[8] * u
+        value += row[5] * t + row[8] * u + row[9] * u * u
         y += weight * value
-        dy += weight * (row[5] * (1.0 - t * t) / row[7] + row[8])
+        dy += weight * (row[5] * (1.0 - t * t) / row[7] + row[8] + 2.0 * row[9] * u)
     if y <= 0.0:
         return 0.0, 0.0
     f = 1e9 / math.sqrt(y)

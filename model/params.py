@@ -35,7 +35,7 @@ def nominal():
     """Design values of the plan, for tests that need a plant before any bench has run."""
     rows = []
     for shift in (-0.0008, 0.0, 0.0011):
-        rows.append([0.0493 + shift, 0.0022, 0.0044, 0.0088, 0.0175, -0.0072, 0.85, 0.3, 0.0])
+        rows.append([0.0493 + shift, 0.0022, 0.0044, 0.0088, 0.0175, -0.0072, 0.85, 0.3, 0.0, 0.0])
     return {
         "generated": "design values of the plan (model.params.nominal), no simulation",
         "corner": "nominal",
@@ -98,8 +98,8 @@ def validate(params):
         _number(value, "oscillator.temperatures_c", positive=False)
     if len(set(temperatures)) != 3:
         raise ParameterError("oscillator.temperatures_c must be three different temperatures")
-    if not isinstance(rows, list) or len(rows) != 3 or any(not isinstance(row, list) or len(row) != 9 for row in rows):
-        raise ParameterError("oscillator.rows must be three rows of nine coefficients")
+    if not isinstance(rows, list) or len(rows) != 3 or any(not isinstance(row, list) or len(row) != 10 for row in rows):
+        raise ParameterError("oscillator.rows must be three rows of ten coefficients")
     for row in rows:
         for value in row:
             _number(value, "oscillator.rows", positive=False)

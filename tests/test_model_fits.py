@@ -9,7 +9,7 @@ from model.fits import (FitError, fit_filter, fit_pump, fit_tank, fit_varactor, 
                         start_shares as fit_start,
                         tank_value, varactor_response)
 
-ROW = [0.0493, 0.0022, 0.0044, 0.0088, 0.0175, -0.0072, 0.82, 0.28, 0.0015]
+ROW = [0.0493, 0.0022, 0.0044, 0.0088, 0.0175, -0.0072, 0.82, 0.28, 0.0015, -0.0006]
 BANDS = [0, 1, 2, 4, 8] + [6] * 9
 TUNING = [0.85] * 6 + [0.3, 0.45, 0.65, 0.8, 0.9, 1.05, 1.25, 1.4]
 

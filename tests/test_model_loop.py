@@ -27,7 +27,7 @@ def second_order(r1=3e3, c1=100e-12, icp=100e-6, kvco=100e6):
     # (1 GHz / f)^2 linear in u, so that Kvco is kvco at 4.0 GHz and 0.85 V
     y0 = (1e9 / TARGET) ** 2
     slope = -2 * y0 / TARGET * kvco
-    row = [y0 - slope * 0.85, 0.0, 0.0, 0.0, 0.0, 0.0, 0.85, 1.0, slope]
+    row = [y0 - slope * 0.85, 0.0, 0.0, 0.0, 0.0, 0.0, 0.85, 1.0, slope, 0.0]
     params["oscillator"]["rows"] = [list(row), list(row), list(row)]
     natural = math.sqrt(icp * kvco / (32 * c1))
     damping = icp * kvco * r1 / 32 / (2 * natural)
@@ -136,7 +136,7 @@ def drifting(shift_hz, width=0.1):
     for temperature in params["oscillator"]["temperatures_c"]:
         f = TARGET - shift_hz * (temperature + 40) / 165
         y0 = (1e9 / f) ** 2
-        rows.append([y0, 0.0, 0.0, 0.0, 0.0, -0.004, 0.85, width, 0.0])
+        rows.append([y0, 0.0, 0.0, 0.0, 0.0, -0.004, 0.85, width, 0.0, 0.0])
     params["oscillator"]["rows"] = rows
     return params
 

@@ -22,9 +22,9 @@ A cycle slip is a cycle whose unwrapped phase error has moved more than one refe
 
 At each of -40, 27 and 125 °C the bench runs the oscillator (`oscillate` of the vco bench, with the corner's process and supply and the varactor gates settled) at bands 0, 1, 2, 4 and 8 at vmid, and over nine tuning voltages from 0.3 to 1.4 V on the band nearest 4.0 GHz. Because (1 GHz / f)² is linear in the tank's capacitance, each temperature is fitted as
 
-    (1 GHz / f)² = a + Σ w_k·band_k + A·tanh((u - c) / s) + d·u
+    (1 GHz / f)² = a + Σ w_k·band_k + A·tanh((u - c) / s) + d·u + e·u²
 
-where band_k are the band bits. The tanh's centre c and width s are found by least squares with the other terms solved linearly, and a point more than 0.2% off the fit fails the bench. The three fits are joined by a quadratic in temperature. Kvco at the lock point is the slope of this table.
+where band_k are the band bits. The quadratic term takes up the bend at the top of the drawn core's tuning range at -40 °C, where the bank switches' junction capacitance moves with the plates' level. The tanh's centre c and width s are found by least squares with the other terms solved linearly; the fit needs seven tuning voltages or more, one beyond the six terms that shape the curve, and a point more than 0.2% off the fit fails the bench. The three fits are joined by a quadratic in temperature. Kvco at the lock point is the slope of this table.
 
 The oscillator runs at the Gm code on which the search stops at the corner's temperature (band 8, vmid, the search's 2.8 mA core, the fewest cells that reach 800 mV), because the varactor's large-signal slope depends on the swing.
 
