@@ -66,9 +66,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, each run whole; the drawn core's first
+# Every configuration in signoff/, each run whole. The drawn core's configuration is short and runs on
+# one core beside the whole IP's, which keeps every core; its report is printed after the IP's.
+CORE_CONFIG := signoff/vco_core.toml
 signoff: rtl layout
-	status=0; for config in signoff/vco_core.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	status=0; \
+	signoff run $(CORE_CONFIG) -j 1 > build/vco_core.signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	echo "signoff run $(CORE_CONFIG):"; cat build/vco_core.signoff.log; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -36,10 +36,13 @@ HANDOVER_BEFORE = 10e-9
 HANDOVER_AFTER = 5e-9
 HANDOVER_SPAN = 1e-9
 
-# Blocks of pll.sp that take no part in the calibration. The divide-by-16 only loads the feedback
-# buffer, whose output stands in for it with the four 2/0.15 clock gates of its first stage.
-UNUSED = ("xpfd", "xcp", "xdiv16")
-TSPC_CLOCK_LOAD = 14e-15
+# Blocks of pll.sp that take no part in the calibration. The two CML-to-CMOS buffers only load the
+# divide-by-2's outputs, where their input pairs' gates stand in for them: 4.9 fF a pin, from an AC
+# run of cml_to_cmos at tt with its inputs at the divider's 1.6 V level, 1 to 3 GHz. They held 40
+# of the deck's transistors, switching rail to rail at 2 GHz.
+UNUSED = ("xpfd", "xcp", "xdiv16", "xbuf_out", "xbuf_fb")
+BUFFER_INPUT_LOAD = 4.9e-15
+DIVIDER_OUTPUTS = ("i_p", "i_n", "q_p", "q_n")
 GM_BITS = [f"gm_en{k}" for k in range(4)]
 
 # Pins of pll that the logic drives, with their level while the logic is in reset
@@ -203,6 +206,11 @@ class CosimLogic:
         self.stop = int(finished[1]) * 1e-12 + 2 * PERIOD
         print(f"  the pass test ends by {int(finished[1]) / 1e3:.0f} ns when every cell is tried", flush=True)
 
+    @staticmethod
+    def stop_when(vdd):
+        """The run ends where the logic raises finished, which is after the pass test's strobe."""
+        return f"v(finished) > {0.95 * vdd:.4g}"
+
     def lines(self, vdd):
         pins = " ".join(LOGIC_PINS)
         return "\n".join([
@@ -259,6 +267,10 @@ class SourceSequence:
     def passed(self, time_, data, vdd):
         return None
 
+    @staticmethod
+    def stop_when(vdd):
+        return None
+
 
 def tail_devices(corner):
     """The core tail's devices, drain on ct and gate on core_bias, in the corner's netlist."""
@@ -284,10 +296,8 @@ def deck_body(corner, top, logic):
         "vwide wide 0 0",
         "vwide_clear wide_clear 0 0",
         "vfdiv fdiv 0 0",
-        f"cfb_clk xpll.fb_clk 0 {TSPC_CLOCK_LOAD:g}",
-        "* output clock loads",
-        "cload_p clk_out_p 0 100f",
-        "cload_n clk_out_n 0 100f",
+        "* the buffers' input gates on the divide-by-2's outputs",
+        *[f"cbuf_{pin} xpll.{pin} 0 {BUFFER_INPUT_LOAD:g}" for pin in DIVIDER_OUTPUTS],
         "xpll ref_in fdiv clk_out_p clk_out_n wide wide_clear cp_enable clamp amp_enable sel_check cmp_clk cmp_out",
         "+ core_enable precharge ref_good",
         "+ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vcore vdd 0 pll",
@@ -337,7 +347,7 @@ def run(args):
     analysis = f"set xtrtol=7\ntran {step:.4g} {logic.stop:.6e} 0 {step:.4g}"
     started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     data, _ = ngspice.run("amplitude", body, corner["dir"], VECTORS + logic.VECTORS, analysis, includes=includes,
-                          control=control)
+                          control=control, stop_when=logic.stop_when(vdd))
     wall = time.time() - started
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
     return report(data, vdd, logic, count, wall, cpu)

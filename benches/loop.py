@@ -213,7 +213,10 @@ class Deck:
 
     def simulate(self, name, vectors, stop, **settings):
         body = self.body(stop=stop, **settings)
-        analysis = f"tran {STEP:g} {stop:g} 0 {STEP:g}"
+        # ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present (the
+        # co-simulated lock detector and its bridges); xtrtol keeps the default for the analog part,
+        # as in the amplitude bench, while the 5 ps limit still holds 50 steps a cycle
+        analysis = f"set xtrtol=7\ntran {STEP:g} {stop:g} 0 {STEP:g}"
         return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes)
 
 

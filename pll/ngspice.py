@@ -32,11 +32,17 @@ def corner():
         raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
 
 
-def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=3600):
+STOPPED = re.compile(r"(?im)^\s*\d+: condition met: stop\s+when\s+(.*?)\s*$")
+INTERRUPTED = re.compile(r"(?im)^tran simulation interrupted\s*$")
+
+
+def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=3600, stop_when=None):
     """Run one deck and return its vectors as arrays keyed by name.
 
     body holds the circuit lines, analysis the analysis command of the .control block,
     vectors the names to write with wrdata (the first column of the file is the sweep).
+    stop_when, an ngspice condition such as "v(done) > 1.7", ends a transient early where
+    it is met; that interruption alone is not an error, and the data run up to it.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -44,8 +50,9 @@ def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeo
     data.unlink(missing_ok=True)
     lines = [f"* {name}"]
     lines += [f".include {path}" for path in includes]
+    stop = [f"stop when {stop_when}"] if stop_when else []
     lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              analysis, control, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
+              *stop, analysis, control, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
     print(f"  ngspice {deck.name}", flush=True)
     try:
@@ -54,10 +61,22 @@ def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeo
         raise SimulationError(f"{deck.name} ran past {timeout} s") from None
     text = done.stdout + done.stderr
     log.write_text(text)
-    bad = ERROR.findall(text)
+    bad = ERROR.findall(stopped_as_asked(text, stop_when))
     if done.returncode or bad or not data.exists():
         raise SimulationError(f"{deck.name} failed (exit {done.returncode}): {bad[:2] or 'no data written'}; see {log}")
     return read_wrdata(data), text
+
+
+def stopped_as_asked(text, stop_when):
+    """The log less the one interruption that stop_when asked for, so that any other is an error."""
+    if not stop_when:
+        return text
+    met = STOPPED.findall(text)
+    if not met:
+        return text
+    if len(met) != 1 or " ".join(met[0].split()) != " ".join(stop_when.split()):
+        raise SimulationError(f"the run stopped on {met!r}, not once on {stop_when!r}")
+    return INTERRUPTED.sub("", text, count=1)
 
 
 def read_wrdata(path):

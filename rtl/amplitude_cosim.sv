@@ -2,10 +2,11 @@
 
 `timescale 1ps / 1ps
 
-// pll_ctrl with scalar pins for d_cosim and a shortened bias wait. The register
-// write keeps the logic's own detector wait, read from the register itself.
+// pll_ctrl with scalar pins for d_cosim and no bias wait: the bench's transient starts
+// from the operating point, where the filtered references have already settled. The
+// register write keeps the logic's own detector wait, read from the register itself.
 module amplitude_cosim #(
-    parameter logic [11:0] BIAS_WAIT = 12'd1,
+    parameter logic [11:0] BIAS_WAIT = 12'd0,
     parameter int          WRITE_CYCLES = 8
 ) (
     input  logic ref_in,

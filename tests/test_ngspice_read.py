@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from pll.ngspice import ERROR, SimulationError, measures, read_wrdata
+from pll.ngspice import ERROR, SimulationError, measures, read_wrdata, stopped_as_asked
 from pll.waveform import average, frequency
 
 AC_FILE = """\
@@ -111,3 +111,37 @@ def test_error_lines_are_found_in_a_log():
     assert ERROR.search(LOG)
     assert not ERROR.search(LOG.replace("Error: measure", "note"))
     assert ERROR.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+
+
+# a transient ended early on purpose
+
+STOPPED_LOG = """\
+21: condition met: stop  when v(finished) > 1.71
+doAnalyses: pause requested
+
+tran simulation interrupted
+Note: Simulation executed from .control section
+"""
+
+
+def test_the_asked_stop_is_not_an_error():
+    assert ERROR.search(STOPPED_LOG)
+    assert not ERROR.search(stopped_as_asked(STOPPED_LOG, "v(finished) > 1.71"))
+
+
+def test_an_interruption_without_the_asked_condition_stays_an_error():
+    log = "doAnalyses: pause requested\n\ntran simulation interrupted\n"
+    assert ERROR.search(stopped_as_asked(log, "v(finished) > 1.71"))
+    assert ERROR.search(stopped_as_asked(STOPPED_LOG, None))
+
+
+def test_a_second_interruption_stays_an_error():
+    log = STOPPED_LOG + "Error: something else\ntran simulation interrupted\n"
+    assert ERROR.search(stopped_as_asked(log, "v(finished) > 1.71"))
+    log = STOPPED_LOG + "\ntran simulation interrupted\n"
+    assert ERROR.search(stopped_as_asked(log, "v(finished) > 1.71"))
+
+
+def test_a_stop_on_another_condition_raises():
+    with pytest.raises(SimulationError):
+        stopped_as_asked(STOPPED_LOG, "v(finished) > 0.9")

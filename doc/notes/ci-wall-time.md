@@ -11,3 +11,10 @@ The changes that followed cut the work rather than the checks:
 KLU was tried on the amplitude and loop decks and on the oscillator runs. It took 12 to 17% off, but one amplitude mismatch sample then stopped at core_enable on a time step too small after the varactor's model overflowed, and the same deck with the default solver ran through, so KLU was taken out again.
 
 The clean-clone run of 22d61c4 with these changes still did not end within 120 minutes: its spec check took 6,494 s and its fault check 819 s (two extra amplitude runs shared the machine for 37 of those minutes). The fifteen amplitude samples took 15 to 26 CPU minutes each, about 330 in all, and the loop bench 25 to 33 CPU minutes a corner. Work that is still open: the amplitude bench's run length (the core-start wait and the amplitude loop each take 128 reference cycles at full time resolution), and the faults on the vco and model benches, which rerun those benches at all three corners.
+
+What the run of 22d61c4 showed about the order: signoff starts its runs in the order of the rows that need them, and the locked rows put the vco bench first, then the fifteen amplitude samples, the spur and model benches, and the loop bench after them all. The loop's three runs, the longest, started only once about 24 earlier runs had been handed out, and ended the spec check.
+
+The next changes, each checked at tt before CI:
+- The loop bench's decks set `xtrtol=7`, as the amplitude bench's already did. Without it ngspice cut trtol to 1 for the whole deck because of the co-simulated lock detector. The 100-cycle run at tt went from 279,790 steps and 35.5 CPU minutes to 181,090 steps and 19.3, and read 5.76 ps, locked, 17.00 mW and a model difference of 7.56% against 5.9 ps, locked, 17.0 mW and 7.66% (`signoff sim signoff/alktankclock.toml loop --corner tt`, working tree after faf5bec, with other runs beside it). The trials, the preset run and the placement run now hold the 5 ps limit too (2,450 steps for 12 ns).
+- The amplitude bench ends at the logic's `finished`, has no bias wait and leaves out the two CML-to-CMOS buffers: 12.6 against 18.0 CPU minutes at tt without mismatch, the amplitude within 0.014% of the set value (see the amplitude bench's budget note).
+- `make signoff` runs the drawn core's configuration on one core beside the whole IP's, rather than before it.
