@@ -145,6 +145,10 @@ class Deck:
             guess = vco.bias_guess(corner["header"], corner["netlist"], corner["vdd"], corner["dir"])
             self.bias_nodes = vco.nodeset({f"xpll.{name}": value for name, value in guess.items()})
             self.vbias_var_hold = [f"v(xpll.vbias_var)={guess['vbias_var']:.5f}"]
+            # The gates rest at vbias_var, since no DC current flows in their 0.5 MOhm resistors, so
+            # the first trial holds them there too. Left to a nodeset, that trial's operating point
+            # fell into gmin stepping at ff_cold, where the varactor's model overflowed (cosh).
+            self.gate_rest = self.gate_preset = guess["vbias_var"]
 
     def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop):
         vdd = self.corner["vdd"]
@@ -194,9 +198,10 @@ class Deck:
             " ".join([".nodeset"] + [f"v(xpll.xvco.xcore.bank_{side}{bit})={0 if (band >> bit) & 1 else vdd:g}"
                                      for bit in range(4) for side in "pn"]),
             # The kit's varactor evaluates a cosh that overflows in the operating point's first
-            # Newton steps from ground, so its gates and internal nodes start near their levels.
-            " ".join([".nodeset"] + [f"v({node})={VMID + GATE_OFFSET:.3f}" for node in GATES]
-                     + [f"v({node})={vtune:.4f}" for node in VARACTOR_WELLS]),
+            # Newton steps from ground, so its gates and internal nodes start near their levels:
+            # the wells are held at vtune through the operating point, as in the amplitude bench.
+            " ".join([".nodeset"] + [f"v({node})={VMID + GATE_OFFSET:.3f}" for node in GATES]),
+            " ".join([".ic"] + [f"v({node})={vtune:.4f}" for node in VARACTOR_WELLS]),
             # The PFD's reset latches start low; at ff_cold the operating point otherwise searched for
             # over 13 CPU minutes on one 12 ns trial
             ".nodeset v(xpll.xpfd.rq)=0 v(xpll.xpfd.vq)=0",
