@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -218,10 +219,10 @@ class Deck:
 
     def simulate(self, name, vectors, stop, **settings):
         body = self.body(stop=stop, **settings)
-        # ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present (the
-        # co-simulated lock detector and its bridges); xtrtol keeps the default for the analog part,
-        # as in the amplitude bench, while the 5 ps limit still holds 50 steps a cycle
-        analysis = f"set xtrtol=7\ntran {STEP:g} {stop:g} 0 {STEP:g}"
+        # ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present. xtrtol=7,
+        # as in the amplitude bench, took a third off the steps at tt, but the 100-cycle run at ss_hot
+        # then stopped on a time step too small at a reference edge, so the loop keeps trtol at 1.
+        analysis = f"tran {STEP:g} {stop:g} 0 {STEP:g}"
         return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes)
 
 
@@ -307,6 +308,20 @@ def run(cut, cycles):
     label = "development run, behavioural from " + cut + ", not signed off" if cut else "whole loop on transistors"
     print(f"loop bench at {corner['name']}: {label}", flush=True)
     deck = Deck(corner, cut, build_logic(corner["dir"]))
+
+    # The blocks for the model's own step are measured beside the loop's runs, in a thread of their
+    # own: they share nothing with the loop's decks but the corner, and the loop run is the longest
+    # of CI's runs, so its bench ends sooner on a second core.
+    pool = ThreadPoolExecutor(max_workers=1)
+    # the step runs at the corner's temperature, so the oscillator is measured there alone
+    blocks = pool.submit(model_corner.characterise, corner, every_temperature=False) if cut is None else None
+    try:
+        return loop_and_model(deck, corner, cut, cycles, blocks)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def loop_and_model(deck, corner, cut, cycles, blocks):
     gm_code, band, vtune = presets(deck)
     print(f"  presets: gm code {gm_code}, band {band}, vtune {vtune:.4f} V", flush=True)
 
@@ -334,11 +349,10 @@ def run(cut, cycles):
 
     # Whole run
     vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "i(vvcore)"]
-    started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = time.time()
     data, log = deck.simulate("loop", vectors, stop, band=band, gm_code=gm_code, vtune=vtune,
                               ref_delay=ref_delay, enable_at=enable_at)
     wall = time.time() - started
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
     time_ = data["time"]
     threshold = corner["vdd"] / 2
     reference = waveform.crossings(time_, data["v(ref_in)"], threshold, "rise")
@@ -374,7 +388,6 @@ def run(cut, cycles):
     print(f"steps = {time_.size}")
     print(f"transistors = {transistors(deck_text(deck))}")
     print(f"wall_min = {wall / 60:.2f}")
-    print(f"cpu_min = {cpu / 60:.2f}")
     first_error = errors[0]
     print(f"first_error_ps = {first_error * 1e12:.1f}")
 
@@ -385,8 +398,7 @@ def run(cut, cycles):
 
     # The model's own 1 ns step from the blocks measured at this corner, on the same band
     if cut is None:
-        # the step runs at the corner's temperature, so the oscillator is measured there alone
-        params, _, _ = model_corner.characterise(corner, every_temperature=False)
+        params, _, _ = blocks.result()
         modelled = phase_step(params, corner["temp"], PHASE_STEP, cycles, band=band)
         difference = model_difference(modelled, errors, PHASE_STEP)
         np.savetxt(corner["dir"] / "model_cycles.csv", np.column_stack([np.arange(cycles), errors, modelled]),
@@ -394,6 +406,8 @@ def run(cut, cycles):
         print(f"  model phase error by cycle (ps): {np.array2string(modelled[::10] * 1e12, precision=1)}")
         print("# model_error_pct: largest difference of the model's phase error from the transistors', share of the step")
         print(f"model_error_pct = {difference * 100:.2f}")
+    # every ngspice run of the bench, the block runs beside the loop's included
+    print(f"cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
     return 0
 
 

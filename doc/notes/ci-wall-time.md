@@ -14,7 +14,8 @@ The clean-clone run of 22d61c4 with these changes still did not end within 120 m
 
 What the run of 22d61c4 showed about the order: signoff starts its runs in the order of the rows that need them, and the locked rows put the vco bench first, then the fifteen amplitude samples, the spur and model benches, and the loop bench after them all. The loop's three runs, the longest, started only once about 24 earlier runs had been handed out, and ended the spec check.
 
-The next changes, each checked at tt before CI:
-- The loop bench's decks set `xtrtol=7`, as the amplitude bench's already did. Without it ngspice cut trtol to 1 for the whole deck because of the co-simulated lock detector. The 100-cycle run at tt went from 279,790 steps and 35.5 CPU minutes to 181,090 steps and 19.3, and read 5.76 ps, locked, 17.00 mW and a model difference of 7.56% against 5.9 ps, locked, 17.0 mW and 7.66% (`signoff sim signoff/alktankclock.toml loop --corner tt`, working tree after faf5bec, with other runs beside it). The trials, the preset run and the placement run now hold the 5 ps limit too (2,450 steps for 12 ns).
+The next changes:
+- The loop bench's decks were given `xtrtol=7`, as the amplitude bench's have. Without it ngspice cuts trtol to 1 for the whole deck because of the co-simulated lock detector. The 100-cycle run at tt went from 279,790 steps and 35.5 CPU minutes to 181,090 steps and 19.3, and read 5.76 ps, locked, 17.00 mW and a model difference of 7.56% against 5.9 ps, locked, 17.0 mW and 7.66% (`signoff sim signoff/alktankclock.toml loop --corner tt`, working tree after faf5bec, with other runs beside it). At ss_hot, though, the same run stopped on a time step too small at 242.5 ns, on a reference edge (commit 9023cd9), so the loop's decks went back to trtol 1. That run is the reason ngspice lowers trtol where event-driven devices are present.
+- The loop bench measures the blocks for the model's own step in a second thread, beside its trials and its 100-cycle run, rather than after them. They share only the corner, and the loop's runs start last and end CI's spec check, so their bench now ends about 6 minutes sooner on a second core.
 - The amplitude bench ends at the logic's `finished`, has no bias wait and leaves out the two CML-to-CMOS buffers: 12.6 against 18.0 CPU minutes at tt without mismatch, the amplitude within 0.014% of the set value (see the amplitude bench's budget note).
 - `make signoff` runs the drawn core's configuration on one core beside the whole IP's, rather than before it.
