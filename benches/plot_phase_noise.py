@@ -33,7 +33,7 @@ def main():
     parser = argparse.ArgumentParser(description="plot the noise budget's phase noise by source")
     parser.add_argument("spectra_csv", type=Path, help="noise_spectra.csv written by python3 -m model.noise")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--title", default="Phase noise at 4.0 GHz by source, tt, estimate (schematic)")
+    parser.add_argument("--title", default="Phase noise at 4.0 GHz by source, tt, estimate (extracted core)")
     args = parser.parse_args()
     names, values = read(args.spectra_csv)
     frequency = values[:, 0]

@@ -71,9 +71,19 @@ def bias_guess(header, netlist, vdd, folder, temperature=None):
     stopped short of the filters' settled levels. The bias block alone converges.
     """
     key = (str(header), str(netlist), vdd, temperature)
+    # one run a key, under the lock, since threads of one bench share the run folder
     with GUESS_LOCK:
-        if key in GUESSES:
-            return GUESSES[key]
+        if key not in GUESSES:
+            GUESSES[key] = _bias_guess(header, netlist, vdd, folder, temperature)
+        return GUESSES[key]
+
+
+def _run_label(header, temperature):
+    """A deck name's suffix that tells apart the headers and temperatures of one run folder."""
+    return Path(header).stem + ("" if temperature is None else f"_t{temperature:g}")
+
+
+def _bias_guess(header, netlist, vdd, folder, temperature):
     body = "\n".join(BIAS_LOADS + [
         f"vsupply vdd 0 {vdd:g}",
         "xfixed_load fixed_bias fixed_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
@@ -83,16 +93,14 @@ def bias_guess(header, netlist, vdd, folder, temperature=None):
         ".option rshunt=1e15",
         "" if temperature is None else f".temp {temperature:g}",
     ])
-    _, text = ngspice.run("bias_guess", body, folder, ["v(vmid)"], "op", includes=[header, netlist],
-                          control="print all\nac dec 1 1e3 1e4")
+    _, text = ngspice.run(f"bias_guess_{_run_label(header, temperature)}", body, folder, ["v(vmid)"], "op",
+                          includes=[header, netlist], control="print all\nac dec 1 1e3 1e4")
     guess = {}
     for name, value in re.findall(rf"(?m)^(\S+) = ({ngspice.NUMBER.pattern})$", text):
         if name.startswith("xbias.") or name in ("vmid", "vbias_var", "vset", "vref", "vmid_clamp", "ref_good"):
             guess[name] = float(value)
     if "vbias_var" not in guess or "vmid" not in guess:
         raise ngspice.SimulationError("bias guess: the bias block's outputs are missing from the log")
-    with GUESS_LOCK:
-        GUESSES[key] = guess
     return guess
 
 
@@ -236,8 +244,8 @@ def bias_point(header, netlist, vdd, vcore, folder, temperature=None):
     prints += [f"print i_{key}" for key in REPLICAS]
     # two AC points after the prints, because wrdata needs two rows and an AC run reuses the point
     prints.append("ac dec 1 1e3 1e4")
-    _, text = ngspice.run("bias_point", body, folder, ["v(vmid)"], "op", includes=[header, netlist],
-                          control="\n".join(prints))
+    _, text = ngspice.run(f"bias_point_{_run_label(header, temperature)}", body, folder, ["v(vmid)"], "op",
+                          includes=[header, netlist], control="\n".join(prints))
     found = {}
     for key in [f"v({node})" for node in BIAS_NODES] + [f"i_{key}" for key in REPLICAS]:
         match = re.search(rf"(?im)^{re.escape(key)}\s*=\s*({ngspice.NUMBER.pattern})", text)

@@ -4,6 +4,7 @@ import inspect
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -396,9 +397,11 @@ def measure(corner, log=print, every_temperature=True):
     gm_code = search(corner)
     log(f"  Gm search stops on code {gm_code}", flush=True)
     nearest = min(TEMPERATURES, key=lambda t: abs(t - corner["temp"]))
-    tanks = {}
-    for temperature in TEMPERATURES if every_temperature else (nearest,):
-        tanks[temperature] = oscillator(corner, temperature, gm_code)
+    # The temperatures share nothing but the corner, so each runs in a thread of its own
+    temperatures = TEMPERATURES if every_temperature else (nearest,)
+    with ThreadPoolExecutor(max_workers=len(temperatures)) as pool:
+        tanks = dict(zip(temperatures, pool.map(lambda temperature: oscillator(corner, temperature, gm_code),
+                                                temperatures)))
     here = tanks[nearest]
     tanks = {t: tanks.get(t, here) for t in TEMPERATURES}
     rows = [tanks[t]["row"] for t in TEMPERATURES]
