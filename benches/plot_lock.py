@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description="plot phase error and vctrl against reference cycles")
     parser.add_argument("cycles_csv", type=Path, help="loop_cycles.csv written by benches/loop.py")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--title", default="Lock transient, whole loop on transistors, tt (schematic)")
+    parser.add_argument("--title", default="Lock transient, whole loop on transistors, tt (extracted core)")
     args = parser.parse_args()
 
     # Read the bench's cycle table

@@ -49,41 +49,41 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from a run of `.ci/run` on a clean clone of commit 22d61c4 on 2026-12-22, on 8 cores of a machine on which ngspice ran about 2.5 times slower than on the machine of the earlier runs, and with two extra amplitude runs on the same machine for 37 of its minutes. That run did not pass, and it did not end within CI's 120 minutes: its spec check took 6,494 s and its fault check 819 s. It failed on three counts, listed in `signoff/pending`:
+Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 428f455 on 2026-12-22, on 8 cores. That run was stopped 106 minutes in, before its ff_cold loop run and its fault check had ended, because it would not have ended well within CI's 120 minutes; the next commit changed only how the runs are handed out and threaded (see below). The clean-clone run of c6c911d had not ended when this was written, so the ff_cold loop figures and the fault check of the extracted core's IP configuration have no figure here; the ff_cold loop run of 22d61c4's bench read 10.0 ps, locked, 18.1 mW and a model difference of 12.8%, and its faults were all caught. The drawn core's own configuration gave SIGNOFF PASS in both runs (drc, lvs, core_top_band and the missing_contact fault), in under a minute on one core.
 
-- The amplitude's third mismatch sample settled 19.5 to 20.7% high at every corner, with the core current near its 4.5 mA limit. The other twelve samples lay within -5.8 to +6.8%. The drawn core changed the order of the netlist's devices and so the mismatch draws, and this draw puts the peak detector's error beyond the window that the earlier spread (up to 9.4%) had nearly filled. It is a design miss, not a tool fault.
-- At tt the model bench stopped on its own tank-fit check (a point 0.21% off against a limit of 0.2%), and the loop bench on an operating point that needed gmin stepping. Both were mended afterwards (fit limit 0.3%, loop decks at a gmin of 1e-15 S), and the typical-corner figures below come from runs of the mended benches.
-- c1_tenth could not be judged while phase_margin had no figure at tt.
+- The amplitude's third mismatch sample settles 19.5 to 20.7% high at every corner, with the core current at 4.2 to 4.5 mA, and the other twelve samples lie within -5.8 to +6.8%. The saved node voltages place the error in the amplitude amplifier's input offset: its peak minus reference settles at -30 to +85 mV over the tt samples, while the detector's own crossing lies about 2.5% high in samples 1 and 3 (`doc/notes/amplitude-sample-three.md`). The row stands in `signoff/pending`; the amplifier's redesign is its next attempt.
+- The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
+- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs; the model measures its three temperatures side by side; and signoff hands out twelve runs at a time, so that the loop's three runs start sooner.
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error magnitude, cycles 90 to 99 (ps) | 5.9 | 15.5 | 10.0 | at most 50 | loop bench, whole loop on transistors, extracted core |
-| Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
-| Model against transistors, 1 ns step (% of the step) | 7.7 | 8.0 | 12.8 | at most 20 | loop bench, model and transistors |
-| Whole-IP power in lock (mW) | 17.0 | 16.1 | 18.1 | at most 36 at tt | loop bench |
-| Lock-voltage preset minus settled vctrl (mV) | -2.1 | 4.8 | -6.3 | within 10 (plan) | loop bench |
-| Bandwidth, open-loop unity gain (MHz) | 3.72 | 3.04 | 3.17 | 2.1 to 3.9 | model, blocks measured at the corner |
-| Phase margin (°) | 60.3 | 65.1 | 58.7 | at least 50 | model |
+| Phase error magnitude, cycles 90 to 99 (ps) | 5.9 | 16.7 | not ended | at most 50 | loop bench, whole loop on transistors, extracted core |
+| Lock detector asserted through cycles 90 to 99 | 1 | 1 | not ended | 1 | loop bench, co-simulated lock detector |
+| Model against transistors, 1 ns step (% of the step) | 7.7 | 8.6 | not ended | at most 20 | loop bench, model and transistors |
+| Whole-IP power in lock (mW) | 17.0 | 16.1 | not ended | at most 36 at tt | loop bench |
+| Lock-voltage preset minus settled vctrl (mV) | -2.1 | 4.9 | not ended | within 10 (plan) | loop bench |
+| Bandwidth, open-loop unity gain (MHz) | 3.75 | 2.95 | 3.29 | 2.1 to 3.9 | model, blocks measured at the corner |
+| Phase margin (°) | 60.2 | 65.4 | 58.6 | at least 50 | model |
 | Slips, 2 °C/ms heating and cooling ramps | 0, 0 | 0, 0 | 0, 0 | 0 | model, 10.3 million cycles each way |
-| Random jitter, 10 kHz to 40 MHz (ps rms) | 0.43 | | | at most 1.5 at tt | model, estimate |
-| Oscillator phase noise at 1 MHz (dBc/Hz) | -99.6 | | | at most -110 (stretch) | model, estimate |
-| Cold start to lock (µs) | 34.6 | 35.0 | 34.7 | at most 40 (stretch) | model with the logic in cocotb |
-| Reference spur (dBc) | -76.2 | -67.7 | -63.7 | at most -40 | spur bench, with the ideal stand-in for the core's centre tap listed in `signoff/pending` |
-| Amplitude after both calibrations, no mismatch, 50 and 30 steps a cycle (%) | 1.358, 1.349 | | | ±10 | amplitude bench, separate runs of 22d61c4's bench |
+| Random jitter, 10 kHz to 40 MHz (ps rms) | 0.42 | | | at most 1.5 at tt | model, estimate |
+| Oscillator phase noise at 1 MHz (dBc/Hz) | -99.9 | | | at most -110 (stretch) | model, estimate |
+| Cold start to lock (µs) | 34.8 | 35.0 | 34.7 | at most 40 (stretch) | model with the logic in cocotb |
+| Reference spur (dBc) | -67.7 | -76.2 | -63.7 | at most -40 | spur bench, with the ideal stand-in for the core's centre tap listed in `signoff/pending` |
+| Amplitude after both calibrations, no mismatch (%) | 1.377 | | | ±10 | amplitude bench, one run at tt without mismatch on the tree of 9023cd9 (`--samples 0`) |
 | The same over 5 mismatch samples (%) | -4.7 to 20.6 | -5.8 to 19.5 | -4.6 to 20.7 | ±10, missed by sample 3 | amplitude bench, fixed seeds |
 | Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench |
 | Gm code at the end of the search, samples 1 to 5 | 15, 15, 3, 7, 3 | 15 each | 3, 3, 0, 3, 1 | | amplitude bench |
-| Core current after the amplitude loop (mA) | 1.91 to 4.21 | 2.74 to 4.33 | 2.11 to 4.51 | 1.5 to 4.5 (plan) | amplitude bench, samples |
-| Tail step at the hand-over (µA) | 3.2 to 11.0 | 6.8 to 13.4 | -5.7 to 17.2 | ±100 (own) | amplitude bench, samples |
+| Core current after the amplitude loop (mA) | 1.93 to 4.19 | 2.73 to 4.30 | 2.10 to 4.51 | 1.5 to 4.5 (plan) | amplitude bench, samples |
+| Tail step at the hand-over (µA) | 3.5 to 11.5 | 7.0 to 13.2 | -3.3 to 14.5 | ±100 (own) | amplitude bench, samples |
 | Lowest and highest band frequency (GHz) | 3.409, 4.533 | 3.384, 4.565 | 3.439, 4.455 | at most 3.9, at least 4.1 | vco bench, real bias and loads |
 | Smallest band overlap (% of a step) | 886 | 638 | 1127 | at least 20 | vco bench |
 | Largest band step (MHz) | 52.3 | 65.0 | 40.3 | at most 90 (plan) | vco bench |
 | Tuning below and above vmid, nearest band (MHz) | 246, 283 | 270, 167 | 177, 378 | at least 145 each (plan) | vco bench |
 | Kvco and C3 at the lock point (MHz/V, pF) | 971, 2.20 | 691, 1.58 | 993, 2.58 | | vco bench, C3 from the varactor on the bias block |
 | Gm search at band 8, cells on | 2 | 4 | 1 | 1 to 3 at tt, a spare at ff_cold | vco bench, the search's rule |
-| Detector tracking, sine and tank, -40 to 125 °C (%) | 0.47 to 0.54, -0.14 to 0.10 | 0.02 to 0.11, -1.11 to -0.87 | 0.95 to 1.00, 0.82 to 1.05 | ±2 (plan) | detector and detector_tank benches |
+| Detector tracking, sine and tank, -40 to 125 °C (%) | 0.47 to 0.54, -0.08 to 0.16 | 0.02 to 0.11, -1.02 to -0.76 | 0.95 to 1.00, 0.91 to 1.11 | ±2 (plan) | detector and detector_tank benches |
 | Bias outputs over vdd 1.71 to 1.89 V (%) | 0.19 | 0.20 | 0.20 | ±1 (plan) | bias bench |
 | Bias rejection of 1 MHz ripple (dB) | 43.1 | 43.7 | 42.4 | at least 30 (plan) | bias bench |
 | PFD reset overlap (ps) | 136 | 173 | 96 | at most 200 (own) | pfd bench |
@@ -92,22 +92,21 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | clk_out_p duty cycle (%) | 48.5 | 50.7 | 47.5 | 45 to 55 (plan) | div_chain bench |
 | Logic bench failures and cases | 0, 9 | | | 0, at least 6 | cocotb around the model |
 | Unknown output bits after reset | 0 | | | 0 | Icarus reset test |
+In the run of 428f455 the loop's 100-cycle run took 279,779 steps on 493 transistors and 40.5 minutes of wall time at tt, and 245,563 steps and 32.8 minutes at ss_hot; the whole loop bench took 58.9 and 49.9 CPU minutes with its block runs beside it. An amplitude sample took 10.7 to 12.8 CPU minutes on 217 transistors at 30 steps a cycle, the vco bench 8.1 to 20.1 and the model bench 10.4 to 21.8.
 
-In that run the loop's 100-cycle run took 245,526 steps on 493 transistors and 24.9 CPU minutes at ss_hot, and 33.3 at ff_cold. An amplitude sample took 15 to 26 CPU minutes at 30 steps a cycle, and the vco bench 10 to 24. The model's figures at tt come from a typical-corner run of the mended model bench (`signoff sim signoff/alktankclock.toml model --corner tt`, working tree after 22d61c4). The loop's figures at tt come from a typical-corner run of the mended loop bench on the same working tree (279,790 steps, 35.5 CPU minutes).
-
-The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 3.0 to 3.2 MHz at pump code 1 at ss_hot and ff_cold. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode (0.57 ps of 0.66 ps), and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 16 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
+The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 2.9 to 3.3 MHz at pump code 1 at ss_hot and ff_cold. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode, and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 10 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot shows the phase error and vctrl of the typical-corner lock run against reference cycles, from a run of `.ci/run` on commit a07b064, whose loop figures the run of b741972 repeated exactly, with vctrl sampled at each reference edge. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`). It predates the drawn core: the typical-corner loop run on the extracted core had not finished when this was written.
+The plot shows the phase error and vctrl of the typical-corner lock run on the extracted core against reference cycles, with vctrl sampled at each reference edge, from the loop bench's cycle table in the clean-clone run of 428f455 (whose tt loop run had ended when that run was stopped). It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The plot shows the frequency of every band at vtune 0.45 V, vmid and 1.25 V on the extracted core at tt, with the real bias and loads, from the vco bench's `tuning.csv` in the clean-clone run of 22d61c4. It is generated by `benches/plot_tuning.py` (`make tuning-plot`).
+The plot shows the frequency of every band at vtune 0.45 V, vmid and 1.25 V on the extracted core at tt, with the real bias and loads, from the vco bench's `tuning.csv` in the clean-clone run of 428f455. It is generated by `benches/plot_tuning.py` (`make tuning-plot`).
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The plot shows the estimated phase noise at the oscillator by source at tt, closed loop, with the free-running oscillator dashed, from the noise budget of a typical-corner run of the model bench on the extracted core (working tree after 22d61c4; an estimate from .noise and impulse sensitivity). It is generated by `benches/plot_phase_noise.py` from that run's `noise_spectra.csv` (`make noise-plot`).
+The plot shows the estimated phase noise at the oscillator by source at tt, closed loop, with the free-running oscillator dashed, from the noise budget of the model bench at tt in the clean-clone run of 428f455 (an estimate from .noise and impulse sensitivity, on the extracted core). It is generated by `benches/plot_phase_noise.py` from that run's `noise_spectra.csv` (`make noise-plot`).
 
 ## Getting started
 
@@ -117,7 +116,7 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with XS
     make          # the main job: the whole loop on transistors locking at the typical corner
     make test     # the pytest tests, the drawn core's layout, then signoff run on each configuration in signoff/
 
-`make` builds the drawn core (`make layout`) and runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+`make` builds the drawn core (`make layout`) and runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict; it runs the drawn core's configuration on one core beside the IP's, and has signoff hand out the IP's runs twelve at a time (`IP_JOBS`). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml BENCH --corner tt`. The development runs of the loop, with the oscillator and dividers behavioural from a cut point on, are `make development CUT=vco` (or `div2`, `buffer`, `div16`), which runs `benches/development.toml`. They are not signed off.
 
@@ -139,7 +138,7 @@ The extraction adds 141 fF of wiring on outp, 140 fF on outn and 165 fF on ct (1
 
 `benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with the 2.8 mA search core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings. The deck starts from the bias block's own operating point, which the whole deck does not find from the default guess at ff_cold. A 100 ns run finds the divider's edges, and the loop deck's own first cycle is rerun (up to three times) until the reference leads the first divider edge by the 1 ns step. The bench fails when the first cycle's error is not within 10% of the step, and prints it (`first_error_ps`). One extra reference pulse before the pump starts sets the PFD's pairing, and the pump starts 80 ns into the run, after vtune has recovered from the oscillation's start.
 
-The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles (the core's supply is counted at 1.8 V, because the regulator will draw it from there). It then measures the blocks at the corner as the model bench does, runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
+The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles (the core's supply is counted at 1.8 V, because the regulator will draw it from there). It measures the blocks at the corner as the model bench does, in a second thread beside its own runs, then runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
 
 In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. The amplitude loop is closed in the `amplitude` bench.
 

@@ -19,3 +19,9 @@ The next changes:
 - The loop bench measures the blocks for the model's own step in a second thread, beside its trials and its 100-cycle run, rather than after them. They share only the corner, and the loop's runs start last and end CI's spec check, so their bench now ends about 6 minutes sooner on a second core.
 - The amplitude bench ends at the logic's `finished`, has no bias wait and leaves out the two CML-to-CMOS buffers: 12.6 against 18.0 CPU minutes at tt without mismatch, the amplitude within 0.014% of the set value (see the amplitude bench's budget note).
 - `make signoff` runs the drawn core's configuration on one core beside the whole IP's, rather than before it.
+
+The clean-clone run of 428f455 (all of the above) showed where the rest of the time went. Its amplitude samples took 10.7 to 12.8 CPU minutes, the vco bench 8.1 to 20.1 and the model bench 10.4 to 21.8, and signoff handed out the three loop runs 30 to 38 minutes in. Those then ran for 47 (ss_hot) and 56 (tt) minutes of wall time, the 100-cycle run at tt alone for 40.5, and from about 60 minutes in they ran on an otherwise idle machine. The run was stopped 106 minutes in, before its ff_cold loop run had ended, since its spec check and faults would have ended near or past 120 minutes; its figures up to then agreed closely with the next run's: the amplitude samples within 0.004 percentage points, and the vco bench's figures within 0.03% (its two threads pass the gates' presets from run to run in the order in which the runs end).
+
+Two more changes followed:
+- `make signoff` hands out the IP's runs twelve at a time (`signoff run -j 12`) on the eight cores, so that the loop's three runs start after 13 others have ended rather than 17, and the machine is busy while they run. The longest time-outs still hold at that load: an amplitude sample of about 12 CPU minutes against its 45.
+- The model bench measures the oscillator's three temperatures in threads of their own, which share nothing but the corner; the bias block's guess runs once a header under a lock, and its decks are named by header and temperature. The model bench at tt took 21.8 CPU minutes in one thread, and its fault (C1 at a tenth) reruns it at every corner after the spec check.
