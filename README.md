@@ -49,7 +49,7 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 428f455 on 2026-12-22, on 8 cores. That run was stopped 106 minutes in, before its ff_cold loop run and its fault check had ended, because it would not have ended well within CI's 120 minutes; the next commit changed only how the runs are handed out and threaded (see below). The clean-clone run of c6c911d had not ended when this was written, so the ff_cold loop figures and the fault check of the extracted core's IP configuration have no figure here; the ff_cold loop run of 22d61c4's bench read 10.0 ps, locked, 18.1 mW and a model difference of 12.8%, and its faults were all caught. The drawn core's own configuration gave SIGNOFF PASS in both runs (drc, lvs, core_top_band and the missing_contact fault), in under a minute on one core.
+Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 428f455 on 2026-12-22, on 8 cores. That run was stopped 106 minutes in, before its ff_cold loop run and its fault check had ended, because it would not have ended well within CI's 120 minutes; the next commit changed only how the runs are handed out and threaded (see below). The clean-clone run of c6c911d had not ended when this was written, so the ff_cold loop figures and the fault check of the extracted core's IP configuration have no figure here; the ff_cold loop run of 22d61c4's bench read 10.0 ps, locked, 18.1 mW and a model difference of 12.8%, and its faults were caught but for c1_tenth, which had no phase-margin figure at tt to judge in that run. The drawn core's own configuration gave SIGNOFF PASS in both runs (drc, lvs, core_top_band and the missing_contact fault), in under a minute on one core.
 
 - The amplitude's third mismatch sample settles 19.5 to 20.7% high at every corner, with the core current at 4.2 to 4.5 mA, and the other twelve samples lie within -5.8 to +6.8%. The saved node voltages place the error in the amplitude amplifier's input offset: its peak minus reference settles at -30 to +85 mV over the tt samples, while the detector's own crossing lies about 2.5% high in samples 1 and 3 (`doc/notes/amplitude-sample-three.md`). The row stands in `signoff/pending`; the amplifier's redesign is its next attempt.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
