@@ -67,17 +67,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each run whole. The drawn core's configuration is short and runs on
-# one core beside the whole IP's; its report is printed after the IP's. The IP's runs are handed out
-# twelve at a time on the eight cores: signoff starts them in the order of the rows that need them, and
-# the loop bench's three runs, the longest, come after 24 others, so at eight at a time they started
-# only after 17 had ended and then ran on an otherwise idle machine to the end of the spec check.
+# one core beside the whole IP's, which keeps every core; its report is printed after the IP's.
 CORE_CONFIG := signoff/vco_core.toml
-IP_JOBS ?= 12
 signoff: rtl layout
 	mkdir -p build
 	status=0; \
 	signoff run $(CORE_CONFIG) -j 1 > build/vco_core.signoff.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) -j $(IP_JOBS) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	wait $$core || status=1; \
 	echo "signoff run $(CORE_CONFIG):"; cat build/vco_core.signoff.log; \
 	exit $$status

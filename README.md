@@ -49,11 +49,11 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 428f455 on 2026-12-22, on 8 cores. That run was stopped 106 minutes in, before its ff_cold loop run and its fault check had ended, because it would not have ended well within CI's 120 minutes; the next commit changed only how the runs are handed out and threaded (see below). The clean-clone run of c6c911d had not ended when this was written, so the ff_cold loop figures and the fault check of the extracted core's IP configuration have no figure here; the ff_cold loop run of 22d61c4's bench read 10.0 ps, locked, 18.1 mW and a model difference of 12.8%, and its faults were caught but for c1_tenth, which had no phase-margin figure at tt to judge in that run. The drawn core's own configuration gave SIGNOFF PASS in both runs (drc, lvs, core_top_band and the missing_contact fault), in under a minute on one core.
+Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 428f455 on 2026-12-22, on 8 cores. That run was stopped 106 minutes in, before its ff_cold loop run and its fault check had ended, because it would not have ended well within CI's 120 minutes; the commits after it changed only how the runs are handed out and threaded. The clean-clone run of c6c911d had not ended when this was written, so the ff_cold loop figures and the fault check of the extracted core's IP configuration have no figure here; the ff_cold loop run of 22d61c4's bench read 10.0 ps, locked, 18.1 mW and a model difference of 12.8%, and its faults were caught but for c1_tenth, which had no phase-margin figure at tt to judge in that run. The drawn core's own configuration gave SIGNOFF PASS in both runs (drc, lvs, core_top_band and the missing_contact fault), in under a minute on one core.
 
 - The amplitude's third mismatch sample settles 19.5 to 20.7% high at every corner, with the core current at 4.2 to 4.5 mA, and the other twelve samples lie within -5.8 to +6.8%. The saved node voltages place the error in the amplitude amplifier's input offset: its peak minus reference settles at -30 to +85 mV over the tt samples, while the detector's own crossing lies about 2.5% high in samples 1 and 3 (`doc/notes/amplitude-sample-three.md`). The row stands in `signoff/pending`; the amplifier's redesign is its next attempt.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
-- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs; the model measures its three temperatures side by side; and signoff hands out twelve runs at a time, so that the loop's three runs start sooner.
+- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs; and the model measures its three temperatures side by side.
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic.
 
@@ -116,7 +116,7 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with XS
     make          # the main job: the whole loop on transistors locking at the typical corner
     make test     # the pytest tests, the drawn core's layout, then signoff run on each configuration in signoff/
 
-`make` builds the drawn core (`make layout`) and runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict; it runs the drawn core's configuration on one core beside the IP's, and has signoff hand out the IP's runs twelve at a time (`IP_JOBS`). Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+`make` builds the drawn core (`make layout`) and runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict; it runs the drawn core's configuration on one core beside the IP's. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml BENCH --corner tt`. The development runs of the loop, with the oscillator and dividers behavioural from a cut point on, are `make development CUT=vco` (or `div2`, `buffer`, `div16`), which runs `benches/development.toml`. They are not signed off.
 

@@ -22,6 +22,6 @@ The next changes:
 
 The clean-clone run of 428f455 (all of the above) showed where the rest of the time went. Its amplitude samples took 10.7 to 12.8 CPU minutes, the vco bench 8.1 to 20.1 and the model bench 10.4 to 21.8, and signoff handed out the three loop runs 30 to 38 minutes in. Those then ran for 47 (ss_hot) and 56 (tt) minutes of wall time, the 100-cycle run at tt alone for 40.5, and from about 60 minutes in they ran on an otherwise idle machine. The run was stopped 106 minutes in, before its ff_cold loop run had ended, since its spec check and faults would have ended near or past 120 minutes; its figures up to then agreed closely with the next run's: the amplitude samples within 0.004 percentage points, and the vco bench's figures within 0.03% (its two threads pass the gates' presets from run to run in the order in which the runs end).
 
-Two more changes followed:
-- `make signoff` hands out the IP's runs twelve at a time (`signoff run -j 12`) on the eight cores, so that the loop's three runs start after 13 others have ended rather than 17, and the machine is busy while they run. The longest time-outs still hold at that load: an amplitude sample of about 12 CPU minutes against its 45.
+Two more changes were tried:
+- `make signoff` handed out the IP's runs twelve at a time (`signoff run -j 12`) on the eight cores, so that the loop's three runs would start after 13 others had ended rather than 17. In the clean-clone run of c6c911d they were handed out 36 to 37 minutes in and began their 100-cycle runs 62 to 70 minutes in, against 49 to 56 minutes in the run of 428f455 at eight at a time: with more runs beside them their trials ran slower. For its first 12 minutes that run shared the machine with the end of the earlier one, and for 18 minutes with a model run, but it showed no gain, so the default of eight was restored.
 - The model bench measures the oscillator's three temperatures in threads of their own, which share nothing but the corner; the bias block's guess runs once a header under a lock, and its decks are named by header and temperature. The model bench at tt took 21.8 CPU minutes in one thread, and its fault (C1 at a tenth) reruns it at every corner after the spec check.
