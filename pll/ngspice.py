@@ -3,6 +3,9 @@
 import os
 import re
 import subprocess
+import sys
+import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -36,13 +39,16 @@ STOPPED = re.compile(r"(?im)^\s*\d+: condition met: stop\s+when\s+(.*?)\s*$")
 INTERRUPTED = re.compile(r"(?im)^tran simulation interrupted\s*$")
 
 
-def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=3600, stop_when=None):
+def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=3600, stop_when=None,
+        cancel=None):
     """Run one deck and return its vectors as arrays keyed by name.
 
     body holds the circuit lines, analysis the analysis command of the .control block,
     vectors the names to write with wrdata (the first column of the file is the sweep).
     stop_when, an ngspice condition such as "v(done) > 1.7", ends a transient early where
     it is met; that interruption alone is not an error, and the data run up to it.
+    cancel, a threading.Event, ends the run from another thread; a cancelled run raises
+    Cancelled and returns nothing.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -54,17 +60,45 @@ def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeo
     lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               *stop, analysis, control, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
-    print(f"  ngspice {deck.name}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=timeout, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck.name} ran past {timeout} s") from None
-    text = done.stdout + done.stderr
+    # one write a line, so that runs in threads side by side do not mix their lines
+    sys.stdout.write(f"  ngspice {deck.name}\n")
+    sys.stdout.flush()
+    returncode, text = execute(deck, timeout, cancel)
     log.write_text(text)
     bad = ERROR.findall(stopped_as_asked(text, stop_when))
-    if done.returncode or bad or not data.exists():
-        raise SimulationError(f"{deck.name} failed (exit {done.returncode}): {bad[:2] or 'no data written'}; see {log}")
+    if returncode or bad or not data.exists():
+        raise SimulationError(f"{deck.name} failed (exit {returncode}): {bad[:2] or 'no data written'}; see {log}")
     return read_wrdata(data), text
+
+
+class Cancelled(SimulationError):
+    pass
+
+
+def execute(deck, timeout, cancel=None):
+    """Exit code and output (stdout, then stderr) of ngspice on one deck in its folder."""
+    # Output goes to files, not pipes, so that a long log cannot stall the run while it is polled
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], stdout=out, stderr=err, text=True, cwd=deck.parent)
+        started = time.monotonic()
+        try:
+            while True:
+                try:
+                    returncode = process.wait(timeout=1 if cancel is not None else timeout)
+                    break
+                except subprocess.TimeoutExpired:
+                    pass
+                if cancel is not None and cancel.is_set():
+                    raise Cancelled(f"{deck.name} was cancelled")
+                if time.monotonic() - started > timeout:
+                    raise SimulationError(f"{deck.name} ran past {timeout} s")
+        finally:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+        out.seek(0)
+        err.seek(0)
+        return returncode, out.read() + err.read()
 
 
 def stopped_as_asked(text, stop_when):

@@ -25,3 +25,8 @@ The clean-clone run of 428f455 (all of the above) showed where the rest of the t
 Two more changes were tried:
 - `make signoff` handed out the IP's runs twelve at a time (`signoff run -j 12`) on the eight cores, so that the loop's three runs would start after 13 others had ended rather than 17. In the clean-clone run of c6c911d they were handed out 36 to 37 minutes in and began their 100-cycle runs 62 to 70 minutes in, against 49 to 56 minutes in the run of 428f455 at eight at a time: with more runs beside them their trials ran slower. For its first 12 minutes that run shared the machine with the end of the earlier one, and for 18 minutes with a model run, but it showed no gain, so the default of eight was restored.
 - The model bench measures the oscillator's three temperatures in threads of their own, which share nothing but the corner; the bias block's guess runs once a header under a lock, and its decks are named by header and temperature. The model bench at tt took 21.8 CPU minutes in one thread, and its fault (C1 at a tenth) reruns it at every corner after the spec check.
+
+The landing run of 03c317c passed in 7,039 s, under the 7,200 s limit but with little to spare. The profiles of the two clean-clone runs show that the loop bench at ff_cold, not tt, ends the spec check: its trials walked the bands one at a time from 8 down to 0 (thirteen 12 ns trials in all), and its 100-cycle run began about 55 minutes in and had not ended 51 minutes later in the run of 428f455, which shared the machine with the next run for its last 13 minutes. Two changes to the loop bench shorten that path without changing what it runs:
+- Trials that the search may need next run side by side, three at a time: Gm codes 0, 1 and 3, then 7 and 15, and then the band that the first frequency points to with its two neighbours. At ff_cold the trials went from thirteen one after another to six rounds, and at ss_hot from ten to seven; the states found were the same (gm code 1, band 1 and 0.8101 V at ff_cold; gm code 7 and band 6 at ss_hot, with 0.8370 V against 0.8296 V, since the gates' preset now moves once a choice rather than after every trial). These come from runs of `benches/loop.py --cycles 3` by hand at ff_cold and ss_hot on the working tree after 03c317c.
+- The whole 100-cycle run starts beside the placement run that checks the first cycle, since it is the same deck with a later stop. In the runs above and in the clean-clone run of 428f455 the first placement run showed 998 to 1000 ps at every corner, so the 4 to 5 minutes of that run no longer add to the bench.
+
