@@ -21,34 +21,46 @@ xscn nm enb core_bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xscp nm enable core_bias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load only
 
 * first stage
-* The tails are split and the sources joined through 400k, which brings the
-* transconductance down to about 3 uS with no DC drop, so that the Miller
-* capacitor stays small.
-xtm sm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 uA tail
-xtp sp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 uA tail
-xim od nm sm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low threshold for inputs down to 0.3 V
-xip o1 np sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as xim
-xrg1 sm dg1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k of the degeneration
-xrg2 dg1 dg2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
-xrg3 dg2 dg3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
-xrg4 dg3 sp vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
-xld od od vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 2 uA
-xlo o1 od vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+* One tail feeds both sources through equal resistors, so a tail mismatch is common to
+* both sides. The resistors bring the transconductance down to about 5 uS.
+* While enable is low xsw bridges the sources, which lightens the degeneration and the
+* drop on the far resistor while the follower slews core_bias down from the core-off
+* level. Without it the follower reached the search current 1.1 us after fixed_bias fell.
+xt tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 uA, a copy of xpd
+xrm tail sm vss sky130_fd_pr__res_high_po w=0.69 l=265 $ 127k, wide for matching
+xrp tail sp vss sky130_fd_pr__res_high_po w=0.69 l=265 $ 127k
+xsw sm enable sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.2 to 0.4 MOhm, so the follower stays damped
+xim od nmg sm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ low threshold for inputs down to 0.3 V, area for offset
+xip o1 npg sp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as xim
+xld od od vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ mirror load, 2 uA, area for matching
+xlo o1 od vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ mirror load
+
+* hand-over transient
+* At the hand-over both inputs drop by about 0.4 V, and the charge that the sources and
+* the tail shed reaches o1 before the mirror can answer. The gate resistors slow the
+* input edge and the two capacitors return the tail's share to od and o1 alike, which
+* holds the core's tail step at the hand-over to tens of microamps.
+xrgm nm nmg vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k, a few ns on the pair's gate
+xrgp np npg vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100k
+xcd od tail sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+xco o1 tail sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, as xcd
 
 * second stage
 * The loop's plant is about 1.5 V/V at tt, the product of the tail's 18 mS at 3.8 mA,
 * (2/pi)*330 ohm and the detector's 0.39 V per volt of differential amplitude.
-* With 3 uS into 0.8 pF the loop crosses over at 0.96 MHz with 86 degrees of margin
-* (0.61 MHz at ss_hot and 1.45 MHz at ff_cold, 83 degrees or more). The detector's
-* hold pole near 12 MHz and the tank envelope near 180 MHz lie well above.
-xn2 core_bias o1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five loads, so no systematic offset at 10 uA
+* With about 5 uS into 1.47 pF the amplifier bench's stand-in loop crosses over at 1.5 MHz
+* with 73 degrees of margin (0.96 MHz at ss_hot and 2.3 MHz with 66 degrees at ff_cold).
+* The detector's hold pole near 12 MHz and the tank envelope near 180 MHz lie well above.
+xn2 core_bias o1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 10 uA within 30 mV of the loads' gate voltage
 xp2 core_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ 10 uA
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF Miller, sets the loop near 1 MHz
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.47 pF Miller, sets the loop near 1 MHz
 xrz cz core_bias vss sky130_fd_pr__res_high_po w=1 l=30 $ 10k moves the Miller zero into the left half plane
 
 * wire estimates
 cw_np np vss 3f
 cw_nm nm vss 3f
 cw_o1 o1 vss 2f
+cw_od od vss 2f
+cw_tail tail vss 3f
 cw_pbias pbias vss 3f
 .ends amplitude_amp

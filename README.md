@@ -51,7 +51,7 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 428f455 on 2026-12-22, on 8 cores. That run was stopped 106 minutes in, before its ff_cold loop run and its fault check had ended, because it would not have ended well within CI's 120 minutes; the commits after it changed only how the runs are handed out and threaded. The clean-clone run of c6c911d had not ended when this was written, so the ff_cold loop figures and the fault check of the extracted core's IP configuration have no figure here; the ff_cold loop run of 22d61c4's bench read 10.0 ps, locked, 18.1 mW and a model difference of 12.8%, and its faults were caught but for c1_tenth, which had no phase-margin figure at tt to judge in that run. The drawn core's own configuration gave SIGNOFF PASS in both runs (drc, lvs, core_top_band and the missing_contact fault), in under a minute on one core.
 
-- The amplitude's third mismatch sample settles 19.5 to 20.7% high at every corner, with the core current at 4.2 to 4.5 mA, and the other twelve samples lie within -5.8 to +6.8%. The saved node voltages place the error in the amplitude amplifier's input offset: its peak minus reference settles at -30 to +85 mV over the tt samples, while the detector's own crossing lies about 2.5% high in samples 1 and 3 (`doc/notes/amplitude-sample-three.md`). The row stands in `signoff/pending`; the amplifier's redesign is its next attempt.
+- The amplitude amplifier was redesigned for a low input offset (`doc/notes/amplitude-amplifier-offset.md`). Its settled offset fell from -30 to +85 mV over the tt samples to -6.2 to +4.5 mV, and all fifteen amplitude samples now lie within -5.3 to +8.4% of the set value, so the amplitude row is met. The third sample had settled 19.5 to 20.7% high at every corner with the earlier amplifier (`doc/notes/amplitude-sample-three.md`). What is left of the spread is the peak detector's.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
 - CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs; and the model measures its three temperatures side by side.
 
@@ -71,12 +71,12 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | Oscillator phase noise at 1 MHz (dBc/Hz) | -99.9 | | | at most -110 (stretch) | model, estimate |
 | Cold start to lock (µs) | 34.8 | 35.0 | 34.7 | at most 40 (stretch) | model with the logic in cocotb |
 | Reference spur (dBc) | -67.7 | -76.2 | -63.7 | at most -40 | spur bench, with the ideal stand-in for the core's centre tap listed in `signoff/pending` |
-| Amplitude after both calibrations, no mismatch (%) | 1.377 | | | ±10 | amplitude bench, one run at tt without mismatch on the tree of 9023cd9 (`--samples 0`) |
-| The same over 5 mismatch samples (%) | -4.7 to 20.6 | -5.8 to 19.5 | -4.6 to 20.7 | ±10, missed by sample 3 | amplitude bench, fixed seeds |
-| Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench |
-| Gm code at the end of the search, samples 1 to 5 | 15, 15, 3, 7, 3 | 15 each | 3, 3, 0, 3, 1 | | amplitude bench |
-| Core current after the amplitude loop (mA) | 1.93 to 4.19 | 2.73 to 4.30 | 2.10 to 4.51 | 1.5 to 4.5 (plan) | amplitude bench, samples |
-| Tail step at the hand-over (µA) | 3.5 to 11.5 | 7.0 to 13.2 | -3.3 to 14.5 | ±100 (own) | amplitude bench, samples |
+| Amplitude after both calibrations, no mismatch (%) | 1.377 | | | ±10 | amplitude bench, one run at tt without mismatch on the tree of 9023cd9 (`--samples 0`), with the earlier amplitude amplifier |
+| The same over 5 mismatch samples (%) | -4.2 to 8.2 | -5.3 to 7.0 | -4.0 to 8.4 | ±10 | amplitude bench, fixed seeds, `signoff sim` on the working tree after b5a0f57 |
+| Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench, the same runs |
+| Gm code at the end of the search, samples 1 to 5 | 15, 15, 15, 7, 3 | 15 each | 3, 3, 7, 1, 1 | | amplitude bench, the same runs |
+| Core current after the amplitude loop (mA) | 1.95 to 3.22 | 2.96 to 3.54 | 2.02 to 3.07 | 1.5 to 4.5 (plan) | amplitude bench, the same runs |
+| Tail step at the hand-over (µA) | 9.6 to 20.3 | 4.5 to 9.3 | 16.8 to 33.1 | ±100 (own) | amplitude bench, the same runs |
 | Lowest and highest band frequency (GHz) | 3.409, 4.533 | 3.384, 4.565 | 3.439, 4.455 | at most 3.9, at least 4.1 | vco bench, real bias and loads |
 | Smallest band overlap (% of a step) | 886 | 638 | 1127 | at least 20 | vco bench |
 | Largest band step (MHz) | 52.3 | 65.0 | 40.3 | at most 90 (plan) | vco bench |

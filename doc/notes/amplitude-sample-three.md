@@ -13,3 +13,7 @@ The five tt samples were run again on the tree of 9023cd9 (`signoff sim signoff/
 - The amplitude amplifier settles where its own offset balances: the mean of peak minus reference over the 128 ns before sel_check was -9.3, -17.7, +85.0, -30.1 and +12.3 mV in samples 1 to 5. Sample 3's +85 mV at the peak node is about 200 mV of differential amplitude, which the loop reached only with the core at 4.19 mA.
 
 So the miss is the amplitude amplifier's input offset, not the peak detector's, and the first attempt's reading was wrong. The amplifier's first stage is degenerated to about 3 uS (400 kOhm between split tails) so that its Miller capacitor stays at 0.8 pF, and at that transconductance a current mismatch of a few percent in its 2 uA loads and tails reads as tens of millivolts at its input. The next attempt is the amplifier's: larger load and tail devices, and less degeneration with a larger Miller capacitor for the same crossover near 1 MHz.
+
+## Second attempt
+
+The amplifier was redesigned for offset (one tail shared through equal resistors, 8/8 um loads and a 12/2 um input pair, a 1.47 pF Miller capacitor), as the note on the amplitude amplifier's input offset describes. Its settled peak minus reference is now within -6.2 to +4.5 mV over the tt and ff_cold samples, and every one of the fifteen mismatch samples lies within -5.3 to +8.4% (`signoff sim signoff/alktankclock.toml amplitude --corner C` at each corner on the working tree after b5a0f57), so the amplitude row is met. What remains of the spread is the peak detector's, and it is wider than the detector bench's own mismatch figures suggest.
