@@ -53,7 +53,7 @@ Every oscillator figure below comes from the drawn core's extraction (merged-fin
 
 - The amplitude amplifier was redesigned for a low input offset (`doc/notes/amplitude-amplifier-offset.md`). Its settled offset fell from -30 to +85 mV over the tt samples to -6.2 to +4.5 mV, and all fifteen amplitude samples now lie within -5.3 to +8.4% of the set value, so the amplitude row is met. The third sample had settled 19.5 to 20.7% high at every corner with the earlier amplifier (`doc/notes/amplitude-sample-three.md`). What is left of the spread is the peak detector's.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
-- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs; and the model measures its three temperatures side by side.
+- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs, runs the trials that the search may need next side by side, and starts its 100-cycle run beside the check of its first cycle; and the model measures its three temperatures side by side. CI on the landing of 03c317c passed in 7,039 s on this machine's 8 cores, under the 120-minute limit and far over the 30-minute aim. The loop bench at ff_cold ends the spec check, and its trials and first-cycle check were the part cut after that run.
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic.
 
