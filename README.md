@@ -49,21 +49,21 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 428f455 on 2026-12-22, on 8 cores. That run was stopped 106 minutes in, before its ff_cold loop run and its fault check had ended, because it would not have ended well within CI's 120 minutes; the commits after it changed only how the runs are handed out and threaded. The clean-clone run of c6c911d had not ended when this was written, so the ff_cold loop figures and the fault check of the extracted core's IP configuration have no figure here; the ff_cold loop run of 22d61c4's bench read 10.0 ps, locked, 18.1 mW and a model difference of 12.8%, and its faults were caught but for c1_tenth, which had no phase-margin figure at tt to judge in that run. The drawn core's own configuration gave SIGNOFF PASS in both runs (drc, lvs, core_top_band and the missing_contact fault), in under a minute on one core.
+Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 03a04d3 on 2026-12-23, on this machine's 8 cores. That run passed in 6,790 s: the IP's configuration gave SIGNOFF OPEN, with every failing item on the pending list (the regulator's and the flow's rows), its spec check took 5,796 s and its four faults were all caught in 958 s, and the drawn core's own configuration gave SIGNOFF PASS (drc, lvs, core_top_band and the missing_contact fault) on one core beside it.
 
 - The amplitude amplifier was redesigned for a low input offset (`doc/notes/amplitude-amplifier-offset.md`). Its settled offset fell from -30 to +85 mV over the tt samples to -6.2 to +4.5 mV, and all fifteen amplitude samples now lie within -5.3 to +8.4% of the set value, so the amplitude row is met. The third sample had settled 19.5 to 20.7% high at every corner with the earlier amplifier (`doc/notes/amplitude-sample-three.md`). What is left of the spread is the peak detector's.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
-- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs, runs the trials that the search may need next side by side, and starts its 100-cycle run beside the check of its first cycle; and the model measures its three temperatures side by side. CI on the landing of 03c317c passed in 7,039 s on this machine's 8 cores, under the 120-minute limit and far over the 30-minute aim. The loop bench at ff_cold ends the spec check, and its trials and first-cycle check were the part cut after that run.
+- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs, runs the trials that the search may need next side by side, and starts its 100-cycle run beside the check of its first cycle; and the model measures its three temperatures side by side. CI on the landing of 03c317c passed in 7,039 s, and the clean-clone run of 03a04d3 in 6,790 s (113 minutes), under the 120-minute limit and far over the 30-minute aim. The loop bench at ff_cold ends the spec check.
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error magnitude, cycles 90 to 99 (ps) | 5.9 | 16.7 | not ended | at most 50 | loop bench, whole loop on transistors, extracted core |
-| Lock detector asserted through cycles 90 to 99 | 1 | 1 | not ended | 1 | loop bench, co-simulated lock detector |
-| Model against transistors, 1 ns step (% of the step) | 7.7 | 8.6 | not ended | at most 20 | loop bench, model and transistors |
-| Whole-IP power in lock (mW) | 17.0 | 16.1 | not ended | at most 36 at tt | loop bench |
-| Lock-voltage preset minus settled vctrl (mV) | -2.1 | 4.9 | not ended | within 10 (plan) | loop bench |
+| Phase error magnitude, cycles 90 to 99 (ps) | 4.6 | 20.7 | 9.8 | at most 50 | loop bench, whole loop on transistors, extracted core |
+| Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
+| Model against transistors, 1 ns step (% of the step) | 6.3 | 15.2 | 11.8 | at most 20 | loop bench, model and transistors |
+| Whole-IP power in lock (mW) | 17.0 | 16.0 | 18.1 | at most 36 at tt | loop bench |
+| Lock-voltage preset minus settled vctrl (mV) | 2.7 | 12.5, over the plan | -3.8 | within 10 (plan) | loop bench, listed in `signoff/pending` (`doc/notes/loop-preset-secant.md`) |
 | Bandwidth, open-loop unity gain (MHz) | 3.75 | 2.95 | 3.29 | 2.1 to 3.9 | model, blocks measured at the corner |
 | Phase margin (°) | 60.2 | 65.4 | 58.6 | at least 50 | model |
 | Slips, 2 °C/ms heating and cooling ramps | 0, 0 | 0, 0 | 0, 0 | 0 | model, 10.3 million cycles each way |
@@ -72,18 +72,18 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | Cold start to lock (µs) | 34.8 | 35.0 | 34.7 | at most 40 (stretch) | model with the logic in cocotb |
 | Reference spur (dBc) | -67.7 | -76.2 | -63.7 | at most -40 | spur bench, with the ideal stand-in for the core's centre tap listed in `signoff/pending` |
 | Amplitude after both calibrations, no mismatch (%) | 1.377 | | | ±10 | amplitude bench, one run at tt without mismatch on the tree of 9023cd9 (`--samples 0`), with the earlier amplitude amplifier |
-| The same over 5 mismatch samples (%) | -4.2 to 8.2 | -5.3 to 7.0 | -4.0 to 8.4 | ±10 | amplitude bench, fixed seeds, `signoff sim` on the working tree after b5a0f57 |
-| Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench, the same runs |
-| Gm code at the end of the search, samples 1 to 5 | 15, 15, 15, 7, 3 | 15 each | 3, 3, 7, 1, 1 | | amplitude bench, the same runs |
-| Core current after the amplitude loop (mA) | 1.95 to 3.22 | 2.96 to 3.54 | 2.02 to 3.07 | 1.5 to 4.5 (plan) | amplitude bench, the same runs |
-| Tail step at the hand-over (µA) | 9.6 to 20.3 | 4.5 to 9.3 | 16.8 to 33.1 | ±100 (own) | amplitude bench, the same runs |
+| The same over 5 mismatch samples (%) | -4.2 to 8.2 | -5.3 to 7.0 | -4.0 to 8.4 | ±10 | amplitude bench, fixed seeds |
+| Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench |
+| Gm code at the end of the search, samples 1 to 5 | 15, 15, 15, 7, 3 | 15 each | 3, 3, 7, 1, 1 | | amplitude bench |
+| Core current after the amplitude loop (mA) | 1.93 to 3.21 | 2.94 to 3.54 | 2.05 to 3.06 | 1.5 to 4.5 (plan) | amplitude bench, samples |
+| Tail step at the hand-over (µA) | 8.9 to 20.4 | 3.6 to 7.9 | 17.6 to 33.4 | ±100 (own) | amplitude bench, samples |
 | Lowest and highest band frequency (GHz) | 3.409, 4.533 | 3.384, 4.565 | 3.439, 4.455 | at most 3.9, at least 4.1 | vco bench, real bias and loads |
 | Smallest band overlap (% of a step) | 886 | 638 | 1127 | at least 20 | vco bench |
 | Largest band step (MHz) | 52.3 | 65.0 | 40.3 | at most 90 (plan) | vco bench |
 | Tuning below and above vmid, nearest band (MHz) | 246, 283 | 270, 167 | 177, 378 | at least 145 each (plan) | vco bench |
-| Kvco and C3 at the lock point (MHz/V, pF) | 971, 2.20 | 691, 1.58 | 993, 2.58 | | vco bench, C3 from the varactor on the bias block |
+| Kvco and C3 at the lock point (MHz/V, pF) | 964, 2.20 | 683, 1.58 | 962, 2.58 | | vco bench, C3 from the varactor on the bias block |
 | Gm search at band 8, cells on | 2 | 4 | 1 | 1 to 3 at tt, a spare at ff_cold | vco bench, the search's rule |
-| Detector tracking, sine and tank, -40 to 125 °C (%) | 0.47 to 0.54, -0.08 to 0.16 | 0.02 to 0.11, -1.02 to -0.76 | 0.95 to 1.00, 0.91 to 1.11 | ±2 (plan) | detector and detector_tank benches |
+| Detector tracking, sine and tank, -40 to 125 °C (%) | 0.47 to 0.54, 0.27 to 0.73 | 0.02 to 0.11, -0.63 to -0.19 | 0.95 to 1.00, 1.18 to 1.47 | ±2 (plan) | detector and detector_tank benches |
 | Bias outputs over vdd 1.71 to 1.89 V (%) | 0.19 | 0.20 | 0.20 | ±1 (plan) | bias bench |
 | Bias rejection of 1 MHz ripple (dB) | 43.1 | 43.7 | 42.4 | at least 30 (plan) | bias bench |
 | PFD reset overlap (ps) | 136 | 173 | 96 | at most 200 (own) | pfd bench |
@@ -92,13 +92,13 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | clk_out_p duty cycle (%) | 48.5 | 50.7 | 47.5 | 45 to 55 (plan) | div_chain bench |
 | Logic bench failures and cases | 0, 9 | | | 0, at least 6 | cocotb around the model |
 | Unknown output bits after reset | 0 | | | 0 | Icarus reset test |
-In the run of 428f455 the loop's 100-cycle run took 279,779 steps on 493 transistors and 40.5 minutes of wall time at tt, and 245,563 steps and 32.8 minutes at ss_hot; the whole loop bench took 58.9 and 49.9 CPU minutes with its block runs beside it. An amplitude sample took 10.7 to 12.8 CPU minutes on 217 transistors at 30 steps a cycle, the vco bench 8.1 to 20.1 and the model bench 10.4 to 21.8.
+In the run of 03a04d3 the loop's 100-cycle run took 279,284 steps on 493 transistors and 40.0 minutes of wall time at tt, 245,598 steps and 34.0 minutes at ss_hot, and 316,090 steps and 45.2 minutes at ff_cold; the whole loop bench took 65.3, 58.5 and 72.6 CPU minutes with its block runs and side-by-side trials. An amplitude sample took 10.9 to 12.5 CPU minutes on 217 transistors at 30 steps a cycle, the vco bench 8.3 to 21.1 and the model bench 13.6 to 26.4.
 
 The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 2.9 to 3.3 MHz at pump code 1 at ss_hot and ff_cold. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode, and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 10 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot shows the phase error and vctrl of the typical-corner lock run on the extracted core against reference cycles, with vctrl sampled at each reference edge, from the loop bench's cycle table in the clean-clone run of 428f455 (whose tt loop run had ended when that run was stopped). It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
+The plot shows the phase error and vctrl of the typical-corner lock run on the extracted core against reference cycles, with vctrl sampled at each reference edge, from the loop bench's cycle table in the clean-clone run of 03a04d3. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
 
 ![Tuning curves](doc/tuning_curves.png)
 

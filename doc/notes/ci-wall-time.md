@@ -30,3 +30,5 @@ The landing run of 03c317c passed in 7,039 s, under the 7,200 s limit but with l
 - Trials that the search may need next run side by side, three at a time: Gm codes 0, 1 and 3, then 7 and 15, and then the band that the first frequency points to with its two neighbours. At ff_cold the trials went from thirteen one after another to six rounds, and at ss_hot from ten to seven; the states found were the same (gm code 1, band 1 and 0.8101 V at ff_cold; gm code 7 and band 6 at ss_hot, with 0.8370 V against 0.8296 V, since the gates' preset now moves once a choice rather than after every trial). These come from runs of `benches/loop.py --cycles 3` by hand at ff_cold and ss_hot on the working tree after 03c317c.
 - The whole 100-cycle run starts beside the placement run that checks the first cycle, since it is the same deck with a later stop. In the runs above and in the clean-clone run of 428f455 the first placement run showed 998 to 1000 ps at every corner, so the 4 to 5 minutes of that run no longer add to the bench.
 
+
+The clean-clone run of 03a04d3, with both changes and the redesigned amplitude amplifier, passed in 6,790 s: its spec check took 5,796 s and its faults 958 s. signoff handed out the loop runs 31.5 to 34 minutes in, as before. Under the full machine of that moment the side-by-side trials ran slower than one trial alone, so at tt the trials took 12 minutes against 8 in the run of 428f455 (two band rounds where the old walk took four trials) and the 100-cycle run began 17.5 minutes after the bench started against 16.4. At ff_cold, whose walk had taken eight band trials, the 100-cycle run began 16 minutes after the bench started against 20.7, and it took 45.2 minutes (316,090 steps). The gain therefore comes mostly from the whole run starting beside the first-cycle check; the side-by-side trials only pay where they replace a long walk.

@@ -1,0 +1,7 @@
+# Loop bench: lock-voltage preset at ss_hot
+
+In the clean-clone run of 03a04d3 the loop bench at ss_hot preset C1, vctrl and vtune to 0.8370 V, and vctrl settled at 0.8246 V over cycles 90 to 99, 12.5 mV away, where the plan asks for a preset within 10 mV of the lock voltage. The run still locked (20.7 ps, lock detector asserted), but the preset's error left a slow drift in the transistors' phase error that the model does not have, and model_agreement read 15.2% against 8.6% in the run of 428f455, whose preset lay 4.9 mV from the same settled 0.8247 V.
+
+The cause is the secant search's stopping rule. It stops when the next estimate lies within 2 mV of the last measured vtune, and it takes its slope from the last two trials. Between those trials the varactor gates' preset moves against each trial's gate shift, so the two points lie on slightly different curves, and each 12 ns trial reads its frequency to a few MHz. At ss_hot the last two trials, 0.8348 V at 3.9982 GHz and 0.8370 V at 4.0041 GHz, gave a slope of 2.7 GHz/V where the oscillator's gain is about 0.7 GHz/V, so a trial 4.1 MHz above 4.0 GHz passed as within 2 mV. The run of 428f455 stopped 1.6 MHz low after a different sequence of trials, because its gates' preset then moved after every trial rather than after each choice.
+
+The fix for the next change to the bench is to stop on the frequency as well: the last trial within about 1.5 MHz of 4.0 GHz (2 mV at the measured gain), with the slope taken from trials at one gates' preset. It was not made in this run, which was the one that CI's wall time was measured on.
