@@ -29,11 +29,6 @@ TARGET_HZ = REFERENCE_HZ * DIVIDER
 VMID = 0.85
 VOLTAGE_TOLERANCE = 0.010
 LOCK_VOLTAGE_TRIALS = 8
-# Gm codes tried side by side, in the search's order
-GM_ROUNDS = ((0b0000, 0b0001, 0b0011), (0b0111, 0b1111))
-# Bands tried side by side, and the band step that picks them: 33 to 47 MHz a code over the corners
-BAND_TRIALS = 3
-BAND_STEP_GUESS = 38e6
 PHASE_STEP = 1e-9
 STEP_TOLERANCE = 0.1
 PLACEMENT_RUNS = 3
@@ -157,9 +152,8 @@ class Deck:
             # fell into gmin stepping at ff_cold, where the varactor's model overflowed (cosh).
             self.gate_rest = self.gate_preset = guess["vbias_var"]
 
-    def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop, gate_preset=None):
+    def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop):
         vdd = self.corner["vdd"]
-        gate_preset = self.gate_preset if gate_preset is None else gate_preset
         code = {f"band{k}": (band >> k) & 1 for k in range(4)} | {f"gm_en{k}": (gm_code >> k) & 1 for k in range(4)}
         code |= {f"icp_code{k}": (ICP_CODE >> k) & 1 for k in range(2)}
         ties = "\n".join(f"v{name} {name} 0 {vdd * level:g}" for name, level in code.items())
@@ -200,8 +194,8 @@ class Deck:
             "ikick xpll.outn xpll.outp pulse(0 1m 10p 10p 10p 100p 1)",
             f".ic v(xpll.vctrl)={vtune:.4f} v(xpll.vtune)={vtune:.4f} v(xpll.xfilter.zero)={vtune:.4f}",
             # vbias_var leaves the bias block through about 0.6 MOhm, so the gates' preset would pull it
-            "" if gate_preset is None else " ".join([".ic"] + [f"v({node})={gate_preset:.4f}" for node in GATES]
-                                                    + self.vbias_var_hold),
+            "" if self.gate_preset is None else " ".join([".ic"] + [f"v({node})={self.gate_preset:.4f}" for node in GATES]
+                                                         + self.vbias_var_hold),
             # Guess the bank's plates at their switches' levels, as the vco bench does for ff_cold
             " ".join([".nodeset"] + [f"v(xpll.xvco.xcore.bank_{side}{bit})={0 if (band >> bit) & 1 else vdd:g}"
                                      for bit in range(4) for side in "pn"]),
@@ -233,122 +227,69 @@ class Deck:
         return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes, cancel=cancel)
 
 
-def trial(deck, name, band, gm_code, vtune, gate_preset):
-    """Oscillator frequency, amplitude, mean vtune and gate shift with the pump off and the filter preset.
+def trial(deck, name, band, gm_code, vtune):
+    """Oscillator frequency, amplitude and mean vtune with the pump off and the filter preset to vtune.
 
     vtune itself dips by tens of millivolts as the oscillation starts, because the varactor
     couples the swing's start into its wells, and C1 pulls it back over about 30 ns. The
     frequency is therefore paired with the vtune measured over the same window.
 
-    The gate shift is how far the swing moves the varactor gates' mean level from rest. The
-    next trials' preset is moved against it, since the bias resistors would otherwise pull the
-    gates back during the run and move the frequency by tens of MHz.
+    Each trial also moves the varactor gates' preset, so that the gates' mean level stays at
+    its rest value once the tank swings: the swing would otherwise shift it and the bias
+    resistors would pull it back, moving the frequency by tens of MHz.
     """
     vectors = ["v(xpll.outp)", "v(xpll.outn)", "v(xpll.vtune)"] + [f"v({node})" for node in GATES]
     data, _ = deck.simulate(name, vectors, TRIAL_STOP, band=band, gm_code=gm_code, vtune=vtune,
-                            ref_delay=1e-9, enable_at=1.0, gate_preset=gate_preset)
+                            ref_delay=1e-9, enable_at=1.0)
     time_, differential = data["time"], data["v(xpll.outp)"] - data["v(xpll.outn)"]
     start = TRIAL_STOP / 2
+    frequency = waveform.frequency(time_, differential, 0.0, start=start)
     window = time_ >= start
+    amplitude = 0.5 * (differential[window].max() - differential[window].min())
+    measured = waveform.average(time_, data["v(xpll.vtune)"], start, TRIAL_STOP)
     gate = np.mean([data[f"v({node})"] for node in GATES], axis=0)
-    rest = deck.gate_rest if deck.gate_rest is not None else float(gate[0])
-    return {"band": band, "gm_code": gm_code, "vtune": vtune,
-            "frequency": waveform.frequency(time_, differential, 0.0, start=start),
-            "amplitude": 0.5 * (differential[window].max() - differential[window].min()),
-            "measured": waveform.average(time_, data["v(xpll.vtune)"], start, TRIAL_STOP),
-            "rest": rest,
-            "shift": waveform.average(time_, gate, start, TRIAL_STOP) - rest}
-
-
-def report(result):
-    print(f"  band {result['band']:2d} gm {result['gm_code']:2d} vtune {result['vtune']:.4f} V "
-          f"(measured {result['measured']:.4f} V): {result['frequency'] / 1e9:.4f} GHz, "
-          f"{result['amplitude'] * 1e3:.0f} mV peak, gate shift {result['shift'] * 1e3:+.0f} mV", flush=True)
-
-
-def trials(deck, pool, runs):
-    """Trials side by side, each from the deck's present gate preset, reported in the order asked."""
-    preset = deck.gate_preset
-    futures = [pool.submit(trial, deck, name, band, gm_code, vtune, preset) for name, band, gm_code, vtune in runs]
-    results = [future.result() for future in futures]
-    for result in results:
-        report(result)
     if deck.gate_rest is None:
-        deck.gate_rest = results[0]["rest"]
-    return results
-
-
-def adopt(deck, result):
-    """Move the gates' preset against the shift that the chosen trial showed."""
-    deck.gate_preset = (deck.gate_rest if deck.gate_preset is None else deck.gate_preset) - result["shift"]
-
-
-def band_candidates(tried, target, width=BAND_TRIALS):
-    """Untried bands to run next, nearest the estimated crossing of the target; none once it is bracketed.
-
-    Frequency falls as the band code rises. tried maps code to frequency.
-    """
-    above = [code for code, frequency in tried.items() if frequency > target]
-    below = [code for code, frequency in tried.items() if frequency <= target]
-    high, low = (max(above) if above else None), (min(below) if below else None)
-    if high is not None and low is not None:
-        if low < high:
-            raise ngspice.SimulationError(f"frequency does not fall with the band code: {tried}")
-        estimate = high + (tried[high] - target) / (tried[high] - tried[low]) * (low - high)
-        codes = range(high + 1, low)
-    elif high is None:
-        estimate, codes = low - 1, range(low - 1, -1, -1)
-    else:
-        estimate, codes = high + 1, range(high + 1, 16)
-    codes = [code for code in codes if code not in tried]
-    return sorted(sorted(codes, key=lambda code: (abs(code - estimate), code))[:width])
+        deck.gate_rest = float(gate[0])
+    shift = waveform.average(time_, gate, start, TRIAL_STOP) - deck.gate_rest
+    deck.gate_preset = (deck.gate_rest if deck.gate_preset is None else deck.gate_preset) - shift
+    print(f"  band {band:2d} gm {gm_code:2d} vtune {vtune:.4f} V (measured {measured:.4f} V): {frequency / 1e9:.4f} GHz, "
+          f"{amplitude * 1e3:.0f} mV peak, gate shift {shift * 1e3:+.0f} mV", flush=True)
+    return frequency, amplitude, measured
 
 
 def presets(deck):
-    """Gm code, band and lock voltage as the calibration would leave them.
-
-    Trials that the search might need next run side by side, so the Gm codes go in two rounds
-    and the bands around the one that the first frequency points to. Each choice moves the
-    gates' preset for the trials after it.
-    """
+    """Gm code, band and lock voltage as the calibration would leave them."""
     if deck.cut == "vco":
         return 0b1111, 8, VMID
     band = 8
 
-    with ThreadPoolExecutor(max_workers=BAND_TRIALS) as pool:
-        # Enable cells until the amplitude reaches the set value or all are on, as the Gm search does
-        chosen = None
-        for codes in GM_ROUNDS:
-            results = trials(deck, pool, [(f"trial_gm{code}", band, code, VMID) for code in codes])
-            chosen = next((result for result in results if result["amplitude"] >= SET_AMPLITUDE), results[-1])
-            if chosen["amplitude"] >= SET_AMPLITUDE:
-                break
-        else:
-            print(f"  every cell on gives {chosen['amplitude'] * 1e3:.0f} mV, under the set value; "
-                  "the amplitude loop would raise the tail", flush=True)
-        gm_code = chosen["gm_code"]
-        adopt(deck, chosen)
+    # Enable cells until the amplitude reaches the set value or all are on, as the Gm search does
+    for gm_code in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111):
+        frequency, amplitude, measured = trial(deck, f"trial_gm{gm_code}", band, gm_code, VMID)
+        if amplitude >= SET_AMPLITUDE:
+            break
+    else:
+        print(f"  every cell on gives {amplitude * 1e3:.0f} mV, under the set value; the amplitude loop would raise the tail", flush=True)
 
-        # The band nearest 4.0 GHz at vmid, starting from the bands that the first frequency points to
-        tried = {band: chosen}
-        guess = int(np.clip(band + round((chosen["frequency"] - TARGET_HZ) / BAND_STEP_GUESS), 0, 15))
-        codes = [code for code in range(guess - 1, guess + 2) if 0 <= code <= 15 and code not in tried]
-        while codes:
-            for result in trials(deck, pool, [(f"trial_band{code}", code, gm_code, VMID) for code in codes]):
-                tried[result["band"]] = result
-            codes = band_candidates({code: result["frequency"] for code, result in tried.items()}, TARGET_HZ)
-        band = min(tried, key=lambda code: abs(tried[code]["frequency"] - TARGET_HZ))
-        if band != 8:
-            adopt(deck, tried[band])
+    # Walk the bands toward 4.0 GHz at vmid; a higher code adds capacitance
+    tried = {band: (frequency, measured)}
+    while True:
+        step = 1 if tried[band][0] > TARGET_HZ else -1
+        if not 0 <= band + step <= 15 or band + step in tried:
+            break
+        band += step
+        frequency, _, measured = trial(deck, f"trial_band{band}", band, gm_code, VMID)
+        tried[band] = (frequency, measured)
+        if (tried[band][0] > TARGET_HZ) != (tried[band - step][0] > TARGET_HZ):
+            break
+    band = min(tried, key=lambda code: abs(tried[code][0] - TARGET_HZ))
 
     # Secant search on the measured vtune; the lock voltage is where C1 settles, so it is also the preset
-    points = [(tried[band]["measured"], tried[band]["frequency"])]
-    vtune = VMID + (0.05 if tried[band]["frequency"] < TARGET_HZ else -0.05)
+    points = [(tried[band][1], tried[band][0])]
+    vtune = VMID + (0.05 if tried[band][0] < TARGET_HZ else -0.05)
     for attempt in range(LOCK_VOLTAGE_TRIALS):
-        result = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune, deck.gate_preset)
-        report(result)
-        adopt(deck, result)
-        points.append((result["measured"], result["frequency"]))
+        frequency, _, measured = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune)
+        points.append((measured, frequency))
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0 or v1 == v0:
             raise ngspice.SimulationError("the oscillator does not tune")

@@ -53,7 +53,7 @@ Every oscillator figure below comes from the drawn core's extraction (merged-fin
 
 - The amplitude amplifier was redesigned for a low input offset (`doc/notes/amplitude-amplifier-offset.md`). Its settled offset fell from -30 to +85 mV over the tt samples to -6.2 to +4.5 mV, and all fifteen amplitude samples now lie within -5.3 to +8.4% of the set value, so the amplitude row is met. The third sample had settled 19.5 to 20.7% high at every corner with the earlier amplifier (`doc/notes/amplitude-sample-three.md`). What is left of the spread is the peak detector's.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
-- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs, runs the trials that the search may need next side by side, and starts its 100-cycle run beside the check of its first cycle; and the model measures its three temperatures side by side. CI on the landing of 03c317c passed in 7,039 s, and the clean-clone run of 03a04d3 in 6,790 s (113 minutes), under the 120-minute limit and far over the 30-minute aim. The loop bench at ff_cold ends the spec check.
+- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs and starts its 100-cycle run beside the check of its first cycle; and the model measures its three temperatures side by side. CI on the landing of 03c317c passed in 7,039 s, and the clean-clone run of 03a04d3 in 6,790 s (113 minutes), under the 120-minute limit and far over the 30-minute aim. The loop bench at ff_cold ends the spec check.
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic.
 
@@ -63,7 +63,7 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
 | Model against transistors, 1 ns step (% of the step) | 6.3 | 15.2 | 11.8 | at most 20 | loop bench, model and transistors |
 | Whole-IP power in lock (mW) | 17.0 | 16.0 | 18.1 | at most 36 at tt | loop bench |
-| Lock-voltage preset minus settled vctrl (mV) | 2.7 | 12.5, over the plan | -3.8 | within 10 (plan) | loop bench, listed in `signoff/pending` (`doc/notes/loop-preset-secant.md`) |
+| Lock-voltage preset minus settled vctrl (mV) | 2.7 | 12.5, over the plan | -3.8 | within 10 (plan) | loop bench; the ss_hot figure came from trials run side by side, since taken out (`doc/notes/loop-preset-secant.md`) |
 | Bandwidth, open-loop unity gain (MHz) | 3.75 | 2.95 | 3.29 | 2.1 to 3.9 | model, blocks measured at the corner |
 | Phase margin (°) | 60.2 | 65.4 | 58.6 | at least 50 | model |
 | Slips, 2 °C/ms heating and cooling ramps | 0, 0 | 0, 0 | 0, 0 | 0 | model, 10.3 million cycles each way |
@@ -92,7 +92,7 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | clk_out_p duty cycle (%) | 48.5 | 50.7 | 47.5 | 45 to 55 (plan) | div_chain bench |
 | Logic bench failures and cases | 0, 9 | | | 0, at least 6 | cocotb around the model |
 | Unknown output bits after reset | 0 | | | 0 | Icarus reset test |
-In the run of 03a04d3 the loop's 100-cycle run took 279,284 steps on 493 transistors and 40.0 minutes of wall time at tt, 245,598 steps and 34.0 minutes at ss_hot, and 316,090 steps and 45.2 minutes at ff_cold; the whole loop bench took 65.3, 58.5 and 72.6 CPU minutes with its block runs and side-by-side trials. An amplitude sample took 10.9 to 12.5 CPU minutes on 217 transistors at 30 steps a cycle, the vco bench 8.3 to 21.1 and the model bench 13.6 to 26.4.
+The loop figures above come from the run of 03a04d3, whose loop bench ran its trials side by side. The final tree runs them one after another again, as in the run of 428f455, and picks that run's presets (0.8294 V at ss_hot against 0.8296 V, 0.8131 V at tt and 0.8103 V at ff_cold, `benches/loop.py --cycles 12` by hand); at ss_hot the run of 428f455 read 16.7 ps, locked, 16.1 mW, a model difference of 8.6% and a preset 4.9 mV from the settled vctrl. No 100-cycle run was made on the final tree. In the run of 03a04d3 the loop's 100-cycle run took 279,284 steps on 493 transistors and 40.0 minutes of wall time at tt, 245,598 steps and 34.0 minutes at ss_hot, and 316,090 steps and 45.2 minutes at ff_cold; the whole loop bench took 65.3, 58.5 and 72.6 CPU minutes with its block runs and side-by-side trials. An amplitude sample took 10.9 to 12.5 CPU minutes on 217 transistors at 30 steps a cycle, the vco bench 8.3 to 21.1 and the model bench 13.6 to 26.4.
 
 The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 2.9 to 3.3 MHz at pump code 1 at ss_hot and ff_cold. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode, and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 10 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
@@ -136,7 +136,7 @@ The extraction adds 141 fF of wiring on outp, 140 fF on outn and 165 fF on ct (1
 
 ## The loop bench
 
-`benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with the 2.8 mA search core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. Trials that the search may need next run side by side, three at a time: the Gm codes 0, 1 and 3, then 7 and 15, all at band 8 and vmid, and then the band that the first frequency points to (at about 38 MHz a code) with its two neighbours, widened until two adjacent bands straddle 4.0 GHz. The secant's trials run one after another. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings: each chosen trial moves the gates' preset against the shift of their mean that it showed. The deck starts from the bias block's own operating point, which the whole deck does not find from the default guess at ff_cold. A 100 ns run finds the divider's edges, and the loop deck's own first cycle is rerun (up to three times) until the reference leads the first divider edge by the 1 ns step. The whole run starts beside each of these first-cycle runs, since it is the same deck with a later stop, and is kept once its first cycle shows the step; otherwise it is stopped and started again with the reference moved. The bench fails when the first cycle's error is not within 10% of the step, and prints it (`first_error_ps`). One extra reference pulse before the pump starts sets the PFD's pairing, and the pump starts 80 ns into the run, after vtune has recovered from the oscillation's start.
+`benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with the 2.8 mA search core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings: each trial moves the gates' preset against the shift of their mean that it showed. The deck starts from the bias block's own operating point, which the whole deck does not find from the default guess at ff_cold. A 100 ns run finds the divider's edges, and the loop deck's own first cycle is rerun (up to three times) until the reference leads the first divider edge by the 1 ns step. The whole run starts beside each of these first-cycle runs, since it is the same deck with a later stop, and is kept once its first cycle shows the step; otherwise it is stopped and started again with the reference moved. The bench fails when the first cycle's error is not within 10% of the step, and prints it (`first_error_ps`). One extra reference pulse before the pump starts sets the PFD's pairing, and the pump starts 80 ns into the run, after vtune has recovered from the oscillation's start.
 
 The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles (the core's supply is counted at 1.8 V, because the regulator will draw it from there). It measures the blocks at the corner as the model bench does, in a second thread beside its own runs, then runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
 
