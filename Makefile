@@ -3,7 +3,7 @@
 CONFIG := signoff/alktankclock.toml
 PYTHON ?= python3
 
-.PHONY: all lock layout layout-plot tuning-plot plot noise-plot development crossings test pytest signoff rtl clean
+.PHONY: all lock layout layout-plot tuning-plot plot noise-plot plots datasheet flow development crossings test pytest signoff rtl clean
 
 all: lock
 
@@ -30,6 +30,24 @@ tuning-plot: layout
 	signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot_tuning.py build/signoff/alktankclock.sim.vco/spec/vco/tt/tuning.csv doc/tuning_curves.png \
 		"vco bench at tt, extracted core, real bias and loads"
+
+# Calibration logic through the stock OpenROAD flow on sky130hd
+flow:
+	flow/run.sh build/flow
+
+# Every plot and the datasheet's table from one whole run's spec folder, such as a CI run's
+RUN ?= build/signoff/alktankclock/spec
+CORE_RUN ?= build/signoff/vco_core/spec
+RUN_NAME ?= the last whole run in build/signoff
+plots: build/gds/vco_core.gds
+	$(PYTHON) benches/plot_tuning.py $(RUN)/vco/tt/tuning.csv doc/tuning_curves.png \
+		"vco bench at tt, extracted core, real bias and loads"
+	$(PYTHON) benches/plot_lock.py $(RUN)/loop/tt/loop_cycles.csv doc/lock_transient.png
+	$(PYTHON) benches/plot_phase_noise.py $(RUN)/model/tt/noise_spectra.csv doc/phase_noise.png
+	$(PYTHON) layout/plot_layout.py $< doc/vco_core_layout.png
+
+datasheet:
+	$(PYTHON) doc/datasheet_table.py $(RUN) $(CORE_RUN) "$(RUN_NAME)"
 
 # Each block's shortest bench at the corner crossings, outside CI (results go in doc/crossings.md)
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
@@ -67,13 +85,16 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each run whole. The drawn core's configuration is short and runs on
-# one core beside the whole IP's, which keeps every core; its report is printed after the IP's.
+# one core beside the whole IP's; its report is printed after the IP's. The IP's benches all start at
+# once, with the loop's at normal priority and the rest niced (see its configuration), so that the
+# loop, which comes last in the rows' order and runs longest, is not queued behind the others.
 CORE_CONFIG := signoff/vco_core.toml
+SIGNOFF_JOBS ?= 32
 signoff: rtl layout
 	mkdir -p build
 	status=0; \
 	signoff run $(CORE_CONFIG) -j 1 > build/vco_core.signoff.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	wait $$core || status=1; \
 	echo "signoff run $(CORE_CONFIG):"; cat build/vco_core.signoff.log; \
 	exit $$status

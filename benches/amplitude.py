@@ -199,7 +199,7 @@ class CosimLogic:
                                   capture_output=True, text=True)
         if compiled.returncode:
             raise ngspice.SimulationError(f"iverilog failed on the timeline bench: {compiled.stderr.strip()[:400]}")
-        timeline = subprocess.run(["vvp", "-n", str(bench), "+above_from=5"], capture_output=True, text=True, timeout=60)
+        timeline = subprocess.run(["vvp", "-n", str(bench), "+above_from=5"], capture_output=True, text=True, timeout=600)
         finished = re.search(r"finished at (\d+) ps", timeline.stdout)
         if timeline.returncode or not finished:
             raise ngspice.SimulationError(f"the logic's timeline bench gave no end of the pass test: {timeline.stdout[-300:]}")
@@ -281,13 +281,12 @@ def deck_body(corner, top, logic):
     vdd = corner["vdd"]
     tail = [f"@m.xpll.xvco.xcore.{instance}.m{kind}[id]" for instance, kind, _ in tail_devices(corner)]
     saves = ["v(xpll.outp)", "v(xpll.outn)", "v(cmp_out)", "v(cmp_clk)", "v(amp_enable)", "v(sel_check)", "v(core_enable)",
-             "v(xpll.peak)", "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", *tail, "i(vvcore)"]
+             "v(xpll.peak)", "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", *tail, "v(xpll.vcore)"]
     saves += [f"v({bit})" for bit in GM_BITS] + logic.VECTORS
     lines = [
         top,
         "* supplies",
         f"vvdd vdd 0 {vdd:g}",
-        f"vvcore vcore 0 {corner['vcore']:g}",
         "* reference clock through its source resistance",
         f"vref ref_clock 0 pulse(0 {vdd:g} {REF_DELAY - 25e-12:.6e} 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})",
         "rref ref_clock ref_in 50",
@@ -300,7 +299,7 @@ def deck_body(corner, top, logic):
         *[f"cbuf_{pin} xpll.{pin} 0 {BUFFER_INPUT_LOAD:g}" for pin in DIVIDER_OUTPUTS],
         "xpll ref_in fdiv clk_out_p clk_out_n wide wide_clear cp_enable clamp amp_enable sel_check cmp_clk cmp_out",
         "+ core_enable precharge ref_good",
-        "+ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vcore vdd 0 pll",
+        "+ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vdd 0 pll",
         "ccmp_out cmp_out 0 5f",
         logic.lines(vdd),
         # A small differential current at 3 GHz stands in for noise. It seeds the oscillation whenever the
@@ -320,7 +319,7 @@ def deck_body(corner, top, logic):
 
 
 VECTORS = ["diff", "v(cmp_out)", "v(cmp_clk)", "v(amp_enable)", "v(sel_check)", "v(core_enable)", "v(xpll.peak)",
-           "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", "tail", "i(vvcore)"] + [f"v({bit})" for bit in GM_BITS]
+           "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", "tail", "v(xpll.vcore)"] + [f"v({bit})" for bit in GM_BITS]
 
 
 def run(args):
@@ -381,7 +380,7 @@ def report(data, vdd, logic, count, wall, cpu):
     at_handover = differential_peak(time_, data["diff"], handover - SETTLED_CYCLES * PERIOD, handover)
     core = waveform.average(time_, data["tail"], check - SETTLED_CYCLES * PERIOD, check)
     step = handover_step(time_, data["tail"], handover)
-    supply = waveform.average(time_, data["i(vvcore)"], check - SETTLED_CYCLES * PERIOD, check)
+    vcore = waveform.average(time_, data["v(xpll.vcore)"], check - SETTLED_CYCLES * PERIOD, check)
     print(f"  peak before the hand-over {at_handover * 1e3:.1f} mV, settled {settled * 1e3:.1f} mV "
           f"({(settled - earlier) * 1e3:+.1f} mV over the last {SETTLED_CYCLES} cycles)", flush=True)
 
@@ -392,7 +391,7 @@ def report(data, vdd, logic, count, wall, cpu):
     print(f"gm_code = {gm_code}")
     print(f"core_ma = {core * 1e3:.4f}")
     print(f"handover_ua = {step * 1e6:.2f}")
-    print(f"core_supply_ma = {-supply * 1e3:.4f}")
+    print(f"vcore_v = {vcore:.4f}")
     # The logic's flag where it runs, else the comparator's own decision
     passed = logic.passed(time_, data, vdd)
     print(f"check_margin_mv = {check_margin * 1e3:.2f}")

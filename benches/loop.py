@@ -169,7 +169,6 @@ class Deck:
             self.stand_ins,
             "* supplies",
             f"vvdd vdd 0 {vdd:g}",
-            f"vvcore vcore 0 {self.corner['vcore']:g}",
             "* reference clock through its source resistance",
             f"vref ref_clock 0 pulse(0 {vdd:g} {ref_delay:.6e} 50p 50p {PERIOD / 2 - 50e-12:g} {PERIOD:g})",
             f"vref_extra ref_src ref_clock {extra}",
@@ -189,7 +188,7 @@ class Deck:
             "cload_n clk_out_n 0 100f",
             "xpll ref_in fdiv clk_out_p clk_out_n wide wide_clear cp_enable clamp amp_enable sel_check cmp_clk cmp_out",
             "+ core_enable precharge ref_good",
-            "+ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vcore vdd 0 pll",
+            "+ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vdd 0 pll",
             "* start-up kick standing in for noise",
             "ikick xpll.outn xpll.outp pulse(0 1m 10p 10p 10p 100p 1)",
             f".ic v(xpll.vctrl)={vtune:.4f} v(xpll.vtune)={vtune:.4f} v(xpll.xfilter.zero)={vtune:.4f}",
@@ -304,6 +303,31 @@ def presets(deck):
     raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after {LOCK_VOLTAGE_TRIALS} trials")
 
 
+def regulated_vcore(corner):
+    """vcore from the regulator with the core at the search current and one cell on, an operating point."""
+    vdd = corner["vdd"]
+    band = " ".join(f"v(xcore.bank_{side}{bit})={0 if (vco.SEARCH_BAND >> bit) & 1 else vdd:g}" for bit in range(4) for side in "pn")
+    body = "\n".join(vco.BIAS_LOADS + [
+        f"vvdd vdd 0 {vdd:g}",
+        "xdiv_load ibias_div ibias_div 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=1.45 as=2.175 pd=12.58 ps=18.87",
+        "xdet_load ibias_det ibias_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xldo vdd vcore vref 0 ldo",
+        # the tank shorted, so the core draws its DC current without oscillating
+        "xcoil outp outn ct 0 coil",
+        "xcore outp outn ct fixed_bias cell_bias fixed_bias 0 0 0 vdd vdd 0 0 0 vcore vdd 0 vco_core",
+        "rshort outp outn 10",
+        f".nodeset {band}",
+        ".option rshunt=1e15",
+    ])
+    _, text = ngspice.run("regulated_vcore", body, corner["dir"], ["v(vcore)"], "op",
+                          includes=[corner["header"], corner["netlist"]],
+                          control="print v(vcore)\nac dec 1 1e3 1e4")
+    found = re.search(rf"(?m)^v\(vcore\) = ({ngspice.NUMBER.pattern})$", text)
+    if not found:
+        raise ngspice.SimulationError("regulated_vcore: the log holds no v(vcore)")
+    return float(found.group(1))
+
+
 def run(cut, cycles):
     corner = ngspice.corner()
     label = "development run, behavioural from " + cut + ", not signed off" if cut else "whole loop on transistors"
@@ -314,8 +338,13 @@ def run(cut, cycles):
     # own: they share nothing with the loop's decks but the corner, and the loop run is the longest
     # of CI's runs, so its bench ends sooner on a second core.
     pool = ThreadPoolExecutor(max_workers=1)
-    # the step runs at the corner's temperature, so the oscillator is measured there alone
-    blocks = pool.submit(model_corner.characterise, corner, every_temperature=False) if cut is None else None
+    # The step runs at the corner's temperature, so the oscillator is measured there alone, and
+    # on the supply that the regulator gives it in the loop, not on the corner's bench supply.
+    blocks = None
+    if cut is None:
+        supplied = dict(corner, vcore=regulated_vcore(corner))
+        print(f"  model blocks on the regulated vcore, {supplied['vcore']:.4f} V", flush=True)
+        blocks = pool.submit(model_corner.characterise, supplied, every_temperature=False)
     try:
         return loop_and_model(deck, corner, cut, cycles, blocks)
     finally:
@@ -340,7 +369,7 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
     # at ss_hot), so the first cycle is run again in the loop's deck until its error is the step.
     # The whole run starts beside each of these runs, since it shares their deck and settings
     # up to its own stop, and it is kept once the first cycle shows the step.
-    vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "i(vvcore)"]
+    vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "v(xpll.vcore)"]
     settings = {"band": band, "gm_code": gm_code, "vtune": vtune}
     whole = None
     with ThreadPoolExecutor(max_workers=1) as runner:
@@ -389,7 +418,8 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
     locked = int(np.all(samples > threshold))
     window = (reference[cycles - 10], reference[cycles - 1] + PERIOD)
     settled = waveform.average(time_, data["v(xpll.vctrl)"], *window)
-    supply = -(waveform.average(time_, data["i(vvdd)"], *window) + waveform.average(time_, data["i(vvcore)"], *window))
+    supply = -waveform.average(time_, data["i(vvdd)"], *window)
+    vcore = waveform.average(time_, data["v(xpll.vcore)"], *window)
     np.savetxt(corner["dir"] / "loop_cycles.csv", np.column_stack([np.arange(cycles), reference, errors,
                np.interp(reference, time_, data["v(xpll.vctrl)"])]), delimiter=",", header="cycle,ref_s,error_s,vctrl_v", comments="",
                fmt=["%d", "%.6e", "%.6e", "%.6f"])
@@ -399,8 +429,9 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
     print(f"phase_error_ps = {abs(worst) * 1e12:.3f}")
     print(f"phase_error_signed_ps = {worst * 1e12:.3f}")
     print(f"locked = {locked}")
-    # The regulator, when placed, draws the core's current from the 1.8 V supply, so both count at vdd
+    # the regulator draws the core's current from vdd, so the one supply carries the whole IP
     print(f"power_mw = {supply * corner['vdd'] * 1e3:.3f}")
+    print(f"vcore_v = {vcore:.4f}")
     print(f"band = {band}")
     print(f"gm_code = {gm_code}")
     print(f"icp_code = {ICP_CODE}")

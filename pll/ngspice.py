@@ -39,7 +39,7 @@ STOPPED = re.compile(r"(?im)^\s*\d+: condition met: stop\s+when\s+(.*?)\s*$")
 INTERRUPTED = re.compile(r"(?im)^tran simulation interrupted\s*$")
 
 
-def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=3600, stop_when=None,
+def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=10800, stop_when=None,
         cancel=None):
     """Run one deck and return its vectors as arrays keyed by name.
 

@@ -47,19 +47,22 @@ module band_search (
         if (!rst_n) fdiv_gray <= '0;
         else        fdiv_gray <= binary_to_gray(gray_to_binary(fdiv_gray) + 10'd1);
 
-    // Synchronise the Gray count
+    // Synchronise the Gray count and decode it
+    // The decode has a register of its own, and so has the window's count
+    // below, because the decode, the subtraction and the band choice do not
+    // fit in one reference cycle at the slow corner.
     logic [9:0] gray_meta, gray_sync, fdiv_count;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
-            gray_meta <= '0;
-            gray_sync <= '0;
+            gray_meta  <= '0;
+            gray_sync  <= '0;
+            fdiv_count <= '0;
         end else begin
-            gray_meta <= fdiv_gray;
-            gray_sync <= gray_meta;
+            gray_meta  <= fdiv_gray;
+            gray_sync  <= gray_meta;
+            fdiv_count <= gray_to_binary(gray_sync);
         end
-
-    assign fdiv_count = gray_to_binary(gray_sync);
 
     // Successive approximation, high code for low frequency
     typedef enum logic [2:0] {
@@ -81,12 +84,16 @@ module band_search (
     logic       fast;
     logic [9:0] error_fast, error_slow;
 
-    assign count      = fdiv_count - window_start;
     assign fast       = count > 10'(WINDOW);
     assign kept       = fast ? band : code;
     assign error_fast = fast ? count - 10'(WINDOW) : 10'(WINDOW) - count;
     assign error_slow = 10'(WINDOW) - count_slow;
     assign done       = state == DONE;
+
+    // Count edges since the window start
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) count <= '0;
+        else          count <= fdiv_count - window_start;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
@@ -126,12 +133,14 @@ module band_search (
                         timer <= timer - 9'd1;
                     end else begin
                         window_start <= fdiv_count;
-                        timer        <= 9'(WINDOW - 2);
+                        timer        <= 9'(WINDOW - 1);
                         state        <= COUNT;
                     end
 
                 // The count is read in DECIDE, from a sample taken exactly
-                // WINDOW cycles after the one held in window_start
+                // WINDOW cycles after the one held in window_start. The count
+                // register holds the sample of the cycle before, so the
+                // timer starts at WINDOW - 1.
                 COUNT:
                     if (timer != 0) timer <= timer - 9'd1;
                     else            state <= DECIDE;

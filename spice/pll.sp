@@ -1,11 +1,14 @@
 * alktankclock analog top
 .subckt pll ref_in fdiv clk_out_p clk_out_n wide wide_clear cp_enable clamp amp_enable sel_check cmp_clk cmp_out
 + core_enable precharge ref_good
-+ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vcore vdd vss
++ icp_code1 icp_code0 gm_en3 gm_en2 gm_en1 gm_en0 band3 band2 band1 band0 vdd vss
 
 * bias
 xbias ibias_cp ibias_div ibias_det ibias_amp fixed_bias cell_bias vmid vmid_clamp vbias_var vset vref ref_good
 + core_enable vdd vss bias
+
+* oscillator supply
+xldo vdd vcore vref vss ldo
 
 * loop
 xpfd ref_in fdiv up upb dn dnb wide wide_clear vdd vss pfd

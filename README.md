@@ -1,14 +1,14 @@
 # alktankclock
 
-alktankclock is transistor-level clocking IP for a system on chip: a 4.0 GHz integer-N charge-pump PLL with an LC oscillator on SKY130. It takes a 125 MHz reference, divides the oscillator by 32 in the feedback path, and delivers a 2.0 GHz differential CMOS clock from a CML divide-by-2. The IP runs from 1.8 V, and the oscillator core from 1.5 V (a bench supply until the on-chip regulator is placed).
+alktankclock is transistor-level clocking IP for a system on chip: a 4.0 GHz integer-N charge-pump PLL with an LC oscillator on SKY130. It takes a 125 MHz reference, divides the oscillator by 32 in the feedback path, and delivers a 2.0 GHz differential CMOS clock from a CML divide-by-2. The IP runs from 1.8 V, and the oscillator core from 1.5 V, which an on-chip PMOS-pass regulator makes from the bias block's reference.
 
 The oscillator's amplitude is held by two-step negative-Gm calibration. A digital search enables switched negative-Gm unit cells in the core until the peak detector's output exceeds its reference, and then hands the core's tail current to a continuous analog amplitude loop. The hand-over is bumpless because the amplifier follows the search's fixed bias while it is disabled.
 
 ## Block diagram
 
 ```
- ref_in 125 MHz                                                   vcore 1.5 V
-   |                                                                  |
+ ref_in 125 MHz                                         vdd --> [ldo] --> vcore 1.5 V
+   |                                                         vref --^         |
    v      up/dn            icp                vctrl       vtune       v
  [pfd] ---------> [charge_pump] -----> [loop_filter] ---------> [varactor]--+--[vco_core]--[coil]
    ^   wide             ^ cp_enable, icp_code   ^ clamp, vmid_clamp  ^ precharge   ^ band<3:0>
@@ -43,6 +43,7 @@ Each block is one hand-written subcircuit in `spice/`. `spice/vco.sp` and `spice
 | div2_cml | inp inn i_p i_n q_p q_n ibias vdd vss | master-slave CML divider, AC-coupled clock |
 | cml_to_cmos | inp inn outp outn vdd vss | differential amplifier and self-biased inverters |
 | div16_tspc | clk fdiv vdd vss | four TSPC toggle stages |
+| ldo | vdd vcore vref vss | PMOS-pass regulator, 2·vref trimmed for the amplifier's offset, 200 pF MIM output capacitor behind 100 Ω for the loop's zero, 0.2 mA quiescent |
 | bias | ibias_cp ibias_div ibias_det ibias_amp fixed_bias cell_bias vmid vmid_clamp vbias_var vset vref ref_good core_enable vdd vss | bandgap on the kit's PNP with start-up and a reference-good comparator; vmid 0.85 V, vbias_var vmid + 0.3 V, vset 0.4 V and vref 0.75 V, each filtered by two poles near 100 kHz; vmid_clamp from its own buffer; the core and cell sinks off while core_enable is low |
 
 The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference clock: `pll_ctrl` with its `sequencer`, `gm_search`, `band_search` (which holds `lock_detector`) and `registers`. The calibration sequence, the ports and the registers are in `doc/logic.md`, and the lock detector in `doc/lock_detector.md`. In the transistor loop bench the lock detector alone is co-simulated through d_cosim and Icarus. The amplitude bench co-simulates `pll_ctrl` from its reset.
@@ -110,7 +111,7 @@ The plot shows the estimated phase noise at the oscillator by source at tt, clos
 
 ## Getting started
 
-You need the `signoff` command (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout (which signoff runs for the drawn core's checks), the SKY130 PDK under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. On a fresh machine of this kind, run:
+You need the `signoff` command (the project's sign-off tool), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout (which signoff runs for the drawn core's checks), the SKY130 PDK under `$PDK_ROOT`, OpenROAD's stock flow under `$FLOW_HOME` with Yosys and OpenROAD, and Python 3 with the packages in `requirements.txt`. On a fresh machine of this kind, run:
 
     python3 -m pip install -r requirements.txt
     make          # the main job: the whole loop on transistors locking at the typical corner
@@ -119,6 +120,8 @@ You need the `signoff` command (the project's sign-off tool), ngspice 45 with XS
 `make` builds the drawn core (`make layout`) and runs `signoff sim signoff/alktankclock.toml loop --corner tt`. `make test` runs every bench at every corner that a row needs and prints the verdict; it runs the drawn core's configuration on one core beside the IP's. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml BENCH --corner tt`. The development runs of the loop, with the oscillator and dividers behavioural from a cut point on, are `make development CUT=vco` (or `div2`, `buffer`, `div16`), which runs `benches/development.toml`. They are not signed off.
+
+`make flow` runs the logic's OpenROAD flow into `build/flow`. `make plots RUN=SPEC_FOLDER` redraws every plot of the datasheet from one whole run's spec folder, and `make datasheet RUN=SPEC_FOLDER RUN_NAME="..."` regenerates the datasheet's table of rows from it (`doc/datasheet.md`).
 
 `make crossings` runs each block's shortest bench at the four corner crossings outside CI (`benches/crossings.toml`), and `python3 benches/crossings_report.py VALUES_CSV doc/crossings.md` writes the record from that run's `values.csv`. `make noise-plot` redraws the phase-noise plot from a typical-corner model run, `make tuning-plot` the tuning curves from a typical-corner vco run, and `make layout-plot` the picture of the drawn core.
 
@@ -134,11 +137,47 @@ The drawn core has its own configuration, `signoff/vco_core.toml` (kind analog, 
 
 The extraction adds 141 fF of wiring on outp, 140 fF on outn and 165 fF on ct (1,160 fF in all). Magic gives each finger its own device, 381 MOSFETs where the schematic has 50. The merged netlist keeps every wiring capacitor and the junction areas that Magic assigned, and ngspice runs the core bench at tt on it in 1.3 s of CPU against 11.1 s on Magic's netlist, with the frequency within 0.04% (4.6090 against 4.6071 GHz). signoff checks it against the schematic and simulates it as the core's extraction in every bench of `signoff/alktankclock.toml` that holds the core: loop, model, spur, vco, amplitude and detector_tank.
 
+## The regulator
+
+`spice/ldo.sp` makes vcore from vdd with a PMOS pass device (3000/0.35 µm, low threshold) driven by a five-transistor error amplifier (160 µA, low-threshold NMOS inputs, mirror loads on vdd). The amplifier compares vref (0.75 V from the bias block's bandgap, filtered at about 100 kHz) with half of vcore. The divider's top resistor is 3% short, which takes out the amplifier's systematic offset of about 10 mV at the input, so vcore sits at 1.505 to 1.512 V. The output capacitor is twelve 17 pF MIM plates behind about 100 Ω, whose zero near 8 MHz restores the loop's phase, with 4 pF directly on vcore for the core's second harmonic. The pass gate's own capacitance is the dominant pole. The amplifier's loads are referred to vdd, so the gate follows the supply's ripple, and what the loop must cancel is the ripple that the pass device's output conductance (about 5 mS at 0.21 V across it) lets through. The design steps are in `doc/notes/regulator-ripple-rejection.md`.
+
+The `ldo` bench (`benches/ldo.sp`) feeds the regulator and the whole bias block from one supply with 1 MHz ripple, so the ripple reaches vref through the bias block's own divider and filter. The load is the extracted core and its coil at band 8 with one Gm cell on and the amplitude amplifier following fixed_bias, the calibration's state during the Gm search. The bench shorts the tank, so the core draws its DC current without oscillating, and leaves out the varactor, which has no path to vcore but through the tank and whose model overflows in this bench's operating points. The loop gain is measured by breaking the reference input and taking the divider's response. A current load beside the core sets the load range (1.5 mA with the core off, 7.6 mA with it on).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Rejection of 1 MHz ripple on vdd and the bias block (dB) | 46.5 | 40.2 | 42.8 | at least 30 at ss_hot |
+| vcore at the Gm search's load (V) | 1.512 | 1.505 | 1.510 | 1.47 to 1.53 (own) |
+| Fall of vcore at 1.71 V and 7.6 mA (mV) | 4.9 | 3.1 | 5.5 | at most 15 (own) |
+| Smallest phase margin, 1.5 mA to 7.6 mA (°) | 61.2 | 69.9 | 57.9 | at least 45 (own) |
+| Dip of vcore when one Gm cell switches on (mV) | 34.4 | 33.7 | 32.0 | at most 50 (own) |
+| vcore with the core off (V) | 1.560 | 1.671 | 1.529 | |
+
+These figures come from `signoff sim signoff/alktankclock.toml ldo --corner CORNER` on the tree that placed the regulator, with the regulator, the bias block and the amplifier on their schematics and the core extracted.
+
+With the core off, nothing but the divider's 7.5 µA loads the regulator, and at 125 °C the pass device's leakage lifts vcore to 1.67 V. The core pulls it back once it is enabled. The regulator draws about 0.2 mA of its own from vdd. It is placed in `spice/pll.sp`, so it feeds the core in the loop and amplitude benches. The oscillator's block benches (vco, spur, detector_tank, model) still feed the core from the corner's bench supply (1.425, 1.5 and 1.575 V), which brackets the regulator's output, and the loop bench measures the blocks for its model on the regulator's output at its corner. Both are listed in `signoff/pending`, with the regulator's noise, which the noise budget leaves out.
+
+## The logic's flow
+
+`flow/run.sh` runs the stock OpenROAD flow (ORFS, under `$FLOW_HOME`) on `pll_ctrl` for sky130hd into a folder of its own (`make flow` uses `build/flow`). `flow/config.mk` sets the slow and fast corners with their Liberty files and 0.1 ns of setup and hold margin, and skips the flow's repair after the clock tree in favour of its own step (`flow/post_cts.tcl`), as `signoff help closing` describes. `flow/constraint.sdc` clocks `ref_in` at 8.0 ns and `fdiv` at 6.4 ns, derates every delay by 5%, and bounds the synchronised inputs and the Gray count's crossing. The flow's `make lvs` fails as installed on this machine, so the script stops at the final report. The `flow` bench (`benches/flow.py`) runs the script, reads the routing violations from the detailed router's report, and times `6_final.odb` with its parasitics in OpenSTA with each corner's Liberty alone, since the flow's final report merges the two corners.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Violations after detailed routing | 0 | 0 |
+| Worst setup or hold slack, slow corner (ns) | 0.273 | at least 0 |
+| Worst setup or hold slack, fast corner (ns) | 0.099 | at least 0 |
+| Cells, tap cells included | 1,561 | |
+| Area (µm²) | 13,128 | |
+| Power, the flow's default activity at the fast corner (mW) | 3.71 | |
+
+These figures come from `signoff sim signoff/alktankclock.toml flow --corner tt` on the same tree.
+
+The first run missed the slow corner by 0.61 ns in `band_search`, through the Gray count's decode, the window's difference and the band choice, so the decoded count and the difference are now registered (`doc/notes/flow-slow-corner-slack.md`).
+
 ## The loop bench
 
 `benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with the 2.8 mA search core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings: each trial moves the gates' preset against the shift of their mean that it showed. The deck starts from the bias block's own operating point, which the whole deck does not find from the default guess at ff_cold. A 100 ns run finds the divider's edges, and the loop deck's own first cycle is rerun (up to three times) until the reference leads the first divider edge by the 1 ns step. The whole run starts beside each of these first-cycle runs, since it is the same deck with a later stop, and is kept once its first cycle shows the step; otherwise it is stopped and started again with the reference moved. The bench fails when the first cycle's error is not within 10% of the step, and prints it (`first_error_ps`). One extra reference pulse before the pump starts sets the PFD's pairing, and the pump starts 80 ns into the run, after vtune has recovered from the oscillation's start.
 
-The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles (the core's supply is counted at 1.8 V, because the regulator will draw it from there). It measures the blocks at the corner as the model bench does, in a second thread beside its own runs, then runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
+The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles, which carries the regulator and so the core. It measures the blocks at the corner as the model bench does, in a second thread beside its own runs and with the core on the regulator's output at the corner (from an operating point of the bias block, the regulator and the core), then runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
 
 In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. The amplitude loop is closed in the `amplitude` bench.
 
@@ -150,7 +189,7 @@ The logic bench (`benches/logic.py`) closes `pll_ctrl` around the same plant wit
 
 ## Open items
 
-Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. The next steps are the regulator and its ripple row, and the logic's OpenROAD flow.
+Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. Every row of the specification is built and measured. The open items are the corner crossings outside CI, the spur bench's stand-in for the core's centre tap, the block benches' bench supply for the core, and the regulator's noise in the noise budget.
 
 ## References
 

@@ -65,7 +65,7 @@ Each trial changes the band, waits 8 cycles, and counts fdiv rising edges over e
 
 The band failure flag is set when the search ends at code 15 with a count above 257, or at code 0 with a count below 255. The count of one band at the end is uncertain by one, which is why one count of margin is allowed there.
 
-fdiv is counted by a 10-bit Gray counter in its own domain. The count passes through two flip-flops on the reference clock and is converted to binary. Only differences of the count are used, so the counter is never cleared after reset.
+fdiv is counted by a 10-bit Gray counter in its own domain. The count passes through two flip-flops on the reference clock and is converted to binary. The binary count and its difference from the window start are each registered, so that the decode, the subtraction and the band choice each have a reference cycle of their own at the slow corner. Both samples of a window pass through the same registers, so they stay exactly 256 cycles apart. Only differences of the count are used, so the counter is never cleared after reset.
 
 ## Lock and recalibration
 

@@ -34,3 +34,5 @@ The landing run of 03c317c passed in 7,039 s, under the 7,200 s limit but with l
 The clean-clone run of 03a04d3, with both changes and the redesigned amplitude amplifier, passed in 6,790 s: its spec check took 5,796 s and its faults 958 s. signoff handed out the loop runs 31.5 to 34 minutes in, as before. Under the full machine of that moment the side-by-side trials ran slower than one trial alone, so at tt the trials took 12 minutes against 8 in the run of 428f455 (two band rounds where the old walk took four trials) and the 100-cycle run began 17.5 minutes after the bench started against 16.4. At ff_cold, whose walk had taken eight band trials, the 100-cycle run began 16 minutes after the bench started against 20.7, and it took 45.2 minutes (316,090 steps). The gain therefore comes mostly from the whole run starting beside the first-cycle check; the side-by-side trials only pay where they replace a long walk.
 
 The side-by-side trials were then taken out again, and the trials run one after another as before, each moving the gates' preset for the next. They made the bench harder to follow for no gain under CI's load, and the different sequence of gate presets had let the secant search stop 12.5 mV from the settled vctrl at ss_hot (see the loop bench's note on the lock-voltage preset). The whole run still starts beside the first-cycle check, the part of the change that did shorten the bench.
+
+The landing run of 0cf857d passed in 6,948 s. The regulator and the flow then added two benches, and the regulator sits in the loop's deck, so the loop's runs could only get longer. The loop's runs come last in the rows' order, and signoff hands runs out in that order, so they waited behind about 27 others for the first half hour whatever the number handed out at once (the run of c6c911d above). `make signoff` therefore hands out every run at once (`signoff run -j 32`), and every command bench but the loop's runs under `nice -n 19`. The loop's three runs then start at once and keep a core each, with the niced runs on the cycles that they leave. A schedule of the earlier runs' CPU minutes put the spec check near 80 minutes this way, against about 95 handed out eight at a time. The niced benches wait for spare cycles, so their time-outs were raised (minutes = 90 to 180, and three hours for one ngspice run), which limits only how long a hung run can hold CI.
