@@ -32,6 +32,8 @@ LOCK_VOLTAGE_TRIALS = 8
 PHASE_STEP = 1e-9
 STEP_TOLERANCE = 0.1
 PLACEMENT_RUNS = 3
+SPARE_RUN_CORNERS = ("ff_cold",)
+SPARE_SHIFT = 1e-12
 STEP = 5e-12
 TRIAL_STOP = 12e-9
 # vtune dips as the oscillation starts and C1 pulls it back over about 30 ns. With the pump
@@ -372,7 +374,7 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
     vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "v(xpll.vcore)"]
     settings = {"band": band, "gm_code": gm_code, "vtune": vtune}
     whole = None
-    with ThreadPoolExecutor(max_workers=1) as runner:
+    with ThreadPoolExecutor(max_workers=2) as runner:
         for attempt in range(PLACEMENT_RUNS):
             cancel = threading.Event()
             started = time.time()
@@ -402,7 +404,27 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
         if whole is None:
             started = time.time()
             whole = runner.submit(deck.simulate, "loop", vectors, stop, ref_delay=ref_delay, enable_at=enable_at, **settings)
-        data, log = whole.result()
+
+        # At ff_cold a spare whole run goes beside it with the reference 1 ps later. In the clean-clone
+        # CI run of 533a7dd the whole run there stopped on a time step too small at 754 ns, in the
+        # bandgap's PNP, where a hand run whose reference was 25 fs away had ended; the spare is kept
+        # only if the whole run fails, and is stopped once the whole run has ended.
+        spare, spare_cancel, spare_used = None, threading.Event(), 0
+        if corner["name"] in SPARE_RUN_CORNERS:
+            spare = runner.submit(deck.simulate, "loop_spare", vectors, stop + SPARE_SHIFT, cancel=spare_cancel,
+                                  ref_delay=ref_delay + SPARE_SHIFT, enable_at=enable_at + SPARE_SHIFT, **settings)
+        try:
+            data, log = whole.result()
+        except ngspice.SimulationError as error:
+            if spare is None:
+                raise
+            print(f"  whole run failed ({error}); the spare run, with the reference {SPARE_SHIFT * 1e12:.0f} ps "
+                  f"later, is kept", flush=True)
+            data, log = spare.result()
+            enable_at += SPARE_SHIFT
+            spare_used = 1
+        else:
+            spare_cancel.set()
     wall = time.time() - started
     time_ = data["time"]
     threshold = corner["vdd"] / 2
@@ -441,6 +463,7 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
     print(f"steps = {time_.size}")
     print(f"transistors = {transistors(deck_text(deck))}")
     print(f"wall_min = {wall / 60:.2f}")
+    print(f"spare_run_used = {spare_used}")
     first_error = errors[0]
     print(f"first_error_ps = {first_error * 1e12:.1f}")
 
