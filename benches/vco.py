@@ -234,8 +234,22 @@ def oscillate(header, netlist, vdd, vcore, folder, band, vtune, gm_code=GM_ALL,
             "gate_preset_v": preset, "gate_residual_v": residual, "vbias_var_v": vbias_var, "runs": run + 1}
 
 
+POINTS = {}
+POINT_LOCK = threading.Lock()
+
+
 def bias_point(header, netlist, vdd, vcore, folder, temperature=None):
-    """Bias block's outputs and the core's replica currents at the operating point."""
+    """Bias block's outputs and the core's replica currents at the operating point, once a setting."""
+    # Threads that share a folder would write the same deck at once (the spur bench's two Kvco
+    # runs did, and one ngspice read a deck half written), so the point runs once under a lock.
+    key = (str(header), str(netlist), vdd, vcore, str(folder), temperature)
+    with POINT_LOCK:
+        if key not in POINTS:
+            POINTS[key] = _bias_point(header, netlist, vdd, vcore, folder, temperature)
+        return dict(POINTS[key])
+
+
+def _bias_point(header, netlist, vdd, vcore, folder, temperature):
     body = deck(vdd, vcore, SEARCH_BAND, VMID, 0, temperature=temperature,
                 guess=bias_guess(header, netlist, vdd, folder, temperature))
     body = body.replace("vprecharge precharge 0 0", f"vprecharge precharge 0 {vdd:g}")
