@@ -50,21 +50,24 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 ## Results
 
-Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Unless a figure says otherwise, it comes from the run of `.ci/run` on a clean clone of commit 03a04d3 on 2026-12-23, on this machine's 8 cores. That run passed in 6,790 s: the IP's configuration gave SIGNOFF OPEN, with every failing item on the pending list (the regulator's and the flow's rows), its spec check took 5,796 s and its four faults were all caught in 958 s, and the drawn core's own configuration gave SIGNOFF PASS (drc, lvs, core_top_band and the missing_contact fault) on one core beside it.
+Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Each figure names its run. The loop and amplitude figures come from the tree that placed the regulator in front of the core (533a7dd and the two commits after it, which change only the loop bench's spare run at ff_cold and a race between two threads of the spur bench). The other block figures come from the run of `.ci/run` on a clean clone of commit 03a04d3 on 2026-12-23, on this machine's 8 cores, whose benches the regulator does not reach. That run passed in 6,790 s: the IP's configuration gave SIGNOFF OPEN, with every failing item on the pending list (then the regulator's and the flow's rows), and the drawn core's own configuration gave SIGNOFF PASS (drc, lvs, core_top_band and the missing_contact fault) on one core beside it.
+
+The clean-clone CI run of 4d0de5a, the last commit that changes a circuit, a bench or the configuration, was started at 08:26 on 2026-12-23 and had not ended when this was written, so no figure here comes from it.
 
 - The amplitude amplifier was redesigned for a low input offset (`doc/notes/amplitude-amplifier-offset.md`). Its settled offset fell from -30 to +85 mV over the tt samples to -6.2 to +4.5 mV, and all fifteen amplitude samples now lie within -5.3 to +8.4% of the set value, so the amplitude row is met. The third sample had settled 19.5 to 20.7% high at every corner with the earlier amplifier (`doc/notes/amplitude-sample-three.md`). What is left of the spread is the peak detector's.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
-- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs and starts its 100-cycle run beside the check of its first cycle; and the model measures its three temperatures side by side. CI on the landing of 03c317c passed in 7,039 s, and the clean-clone run of 03a04d3 in 6,790 s (113 minutes), under the 120-minute limit and far over the 30-minute aim. The loop bench at ff_cold ends the spec check.
+- CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`): the amplitude runs end at the logic's `finished`, with no bias wait and with the output buffers' input gates in place of the buffers; the loop bench measures its model blocks beside its runs and starts its 100-cycle run beside the check of its first cycle; and the model measures its three temperatures side by side. CI on the landing of 03c317c passed in 7,039 s, the clean-clone run of 03a04d3 in 6,790 s and the landing of 0cf857d in 6,948 s, under the 120-minute limit and far over the 30-minute aim. Since the regulator, `make signoff` hands out every run at once with the loop's at normal priority and the other command benches niced, so that the loop's runs, last in the rows' order, start at once.
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error magnitude, cycles 90 to 99 (ps) | 4.6 | 20.7 | 9.8 | at most 50 | loop bench, whole loop on transistors, extracted core |
+| Phase error magnitude, cycles 90 to 99 (ps) | 5.8 | 16.0 | 10.0 | at most 50 | loop bench, whole loop on transistors with the regulator, extracted core; tt and ss_hot from the clean-clone CI run of 533a7dd, ff_cold from a hand run of the same tree (`signoff sim ... loop`) |
 | Lock detector asserted through cycles 90 to 99 | 1 | 1 | 1 | 1 | loop bench, co-simulated lock detector |
-| Model against transistors, 1 ns step (% of the step) | 6.3 | 15.2 | 11.8 | at most 20 | loop bench, model and transistors |
-| Whole-IP power in lock (mW) | 17.0 | 16.0 | 18.1 | at most 36 at tt | loop bench |
-| Lock-voltage preset minus settled vctrl (mV) | 2.7 | 12.5, over the plan | -3.8 | within 10 (plan) | loop bench; the ss_hot figure came from trials run side by side, since taken out (`doc/notes/loop-preset-secant.md`) |
+| Model against transistors, 1 ns step (% of the step) | 7.7 | 8.7 | 12.3 | at most 20 | loop bench, model and transistors, the model's blocks on the regulator's output; runs as above |
+| Whole-IP power in lock (mW) | 17.3 | 16.5 | 18.4 | at most 36 at tt | loop bench, all from vdd with the regulator; runs as above. The logic adds 3.71 mW by the flow's estimate |
+| Lock-voltage preset minus settled vctrl (mV) | -2.0 | 4.7 | -6.1 | within 10 (plan) | loop bench; runs as above |
+| vcore in lock (V) | 1.512 | 1.504 | 1.510 | | loop bench; runs as above |
 | Bandwidth, open-loop unity gain (MHz) | 3.75 | 2.95 | 3.29 | 2.1 to 3.9 | model, blocks measured at the corner |
 | Phase margin (°) | 60.2 | 65.4 | 58.6 | at least 50 | model |
 | Slips, 2 °C/ms heating and cooling ramps | 0, 0 | 0, 0 | 0, 0 | 0 | model, 10.3 million cycles each way |
@@ -72,12 +75,13 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | Oscillator phase noise at 1 MHz (dBc/Hz) | -99.9 | | | at most -110 (stretch) | model, estimate |
 | Cold start to lock (µs) | 34.8 | 35.0 | 34.7 | at most 40 (stretch) | model with the logic in cocotb |
 | Reference spur (dBc) | -67.7 | -76.2 | -63.7 | at most -40 | spur bench, with the ideal stand-in for the core's centre tap listed in `signoff/pending` |
-| Amplitude after both calibrations, no mismatch (%) | 1.377 | | | ±10 | amplitude bench, one run at tt without mismatch on the tree of 9023cd9 (`--samples 0`), with the earlier amplitude amplifier |
-| The same over 5 mismatch samples (%) | -4.2 to 8.2 | -5.3 to 7.0 | -4.0 to 8.4 | ±10 | amplitude bench, fixed seeds |
+| Amplitude after both calibrations, no mismatch (%) | 1.29 | 0.25 | 1.40 | ±10 | amplitude bench with the regulator, one run a corner without mismatch (`--samples 0`) on the tree of 533a7dd before its commit |
+| Tail step at the hand-over, no mismatch (µA) | 13.4 | 39.2 | 22.7 | ±100 (own) | the same runs |
+| The same over 5 mismatch samples (%) | -4.2 to 8.2 | -5.3 to 7.0 | -4.0 to 8.4 | ±10 | amplitude bench, fixed seeds, run of 03a04d3, before the regulator |
 | Pass test on the check tap, every sample | 1 | 1 | 1 | 1 | amplitude bench |
 | Gm code at the end of the search, samples 1 to 5 | 15, 15, 15, 7, 3 | 15 each | 3, 3, 7, 1, 1 | | amplitude bench |
 | Core current after the amplitude loop (mA) | 1.93 to 3.21 | 2.94 to 3.54 | 2.05 to 3.06 | 1.5 to 4.5 (plan) | amplitude bench, samples |
-| Tail step at the hand-over (µA) | 8.9 to 20.4 | 3.6 to 7.9 | 17.6 to 33.4 | ±100 (own) | amplitude bench, samples |
+| Tail step at the hand-over (µA) | 8.9 to 20.4 | 3.6 to 7.9 | 17.6 to 33.4 | ±100 (own) | amplitude bench, samples, run of 03a04d3, before the regulator |
 | Lowest and highest band frequency (GHz) | 3.409, 4.533 | 3.384, 4.565 | 3.439, 4.455 | at most 3.9, at least 4.1 | vco bench, real bias and loads |
 | Smallest band overlap (% of a step) | 886 | 638 | 1127 | at least 20 | vco bench |
 | Largest band step (MHz) | 52.3 | 65.0 | 40.3 | at most 90 (plan) | vco bench |
@@ -93,13 +97,13 @@ The oscillator's rows moved with the drawing: the top of the range fell by about
 | clk_out_p duty cycle (%) | 48.5 | 50.7 | 47.5 | 45 to 55 (plan) | div_chain bench |
 | Logic bench failures and cases | 0, 9 | | | 0, at least 6 | cocotb around the model |
 | Unknown output bits after reset | 0 | | | 0 | Icarus reset test |
-The loop figures above come from the run of 03a04d3, whose loop bench ran its trials side by side. The final tree runs them one after another again, as in the run of 428f455, and picks that run's presets (0.8294 V at ss_hot against 0.8296 V, 0.8131 V at tt and 0.8103 V at ff_cold, `benches/loop.py --cycles 12` by hand); at ss_hot the run of 428f455 read 16.7 ps, locked, 16.1 mW, a model difference of 8.6% and a preset 4.9 mV from the settled vctrl. No 100-cycle run was made on the final tree. In the run of 03a04d3 the loop's 100-cycle run took 279,284 steps on 493 transistors and 40.0 minutes of wall time at tt, 245,598 steps and 34.0 minutes at ss_hot, and 316,090 steps and 45.2 minutes at ff_cold; the whole loop bench took 65.3, 58.5 and 72.6 CPU minutes with its block runs and side-by-side trials. An amplitude sample took 10.9 to 12.5 CPU minutes on 217 transistors at 30 steps a cycle, the vco bench 8.3 to 21.1 and the model bench 13.6 to 26.4.
+With the regulator, the loop's 100-cycle run took 276,431 steps on 500 transistors and 39.2 minutes of wall time at tt and 246,282 steps and 31.2 minutes at ss_hot in the CI run of 533a7dd, and 314,195 steps and 53.8 minutes at ff_cold in the hand run, about as many steps as without it (279,284, 245,598 and 316,090 in the run of 03a04d3). In that CI run the 100-cycle run at ff_cold stopped at 754 ns on a time step too small in the bandgap's PNP, where the hand run, whose reference was 25 fs away, had ended; the bench now keeps a spare run beside it there (`doc/notes/loop-ff_cold-time-step.md`). An amplitude sample took 11.9 to 15.0 CPU minutes with the regulator, against 10.9 to 12.5 before.
 
 The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 2.9 to 3.3 MHz at pump code 1 at ss_hot and ff_cold. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode, and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 10 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
-The plot shows the phase error and vctrl of the typical-corner lock run on the extracted core against reference cycles, with vctrl sampled at each reference edge, from the loop bench's cycle table in the clean-clone run of 03a04d3. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`).
+The plot shows the phase error and vctrl of the typical-corner lock run on the extracted core, with the regulator feeding it, against reference cycles, with vctrl sampled at each reference edge, from the loop bench's cycle table in the clean-clone CI run of 533a7dd. It is generated by `benches/plot_lock.py` from the cycle table that the loop bench writes (`make plot` after `make`, or `make plots RUN=SPEC_FOLDER` for every plot from one run).
 
 ![Tuning curves](doc/tuning_curves.png)
 

@@ -149,15 +149,15 @@ Every register is 16 bits wide. A write takes effect at the rising edge of ref_i
 
 ![Tuning curves](tuning_curves.png)
 
-Frequency of every band against vtune on the extracted core, from the vco bench at tt.
+Frequency of every band against vtune on the extracted core, from the vco bench at tt in the clean-clone run of 428f455.
 
 ![Lock transient](lock_transient.png)
 
-Phase error and vctrl against reference cycles after the 1 ns phase step, from the loop bench at tt.
+Phase error and vctrl against reference cycles after the 1 ns phase step, from the loop bench at tt with the regulator, in the clean-clone CI run of 533a7dd.
 
 ![Phase noise by source](phase_noise.png)
 
-Estimated phase noise at the oscillator by source, closed loop, from the model bench at tt.
+Estimated phase noise at the oscillator by source, closed loop, from the model bench at tt in the clean-clone run of 428f455. The regulator's noise is not in it.
 
 ![vco_core layout](vco_core_layout.png)
 
