@@ -52,7 +52,7 @@ The calibration logic (`rtl/`) is synthesisable SystemVerilog on the reference c
 
 Every oscillator figure below comes from the drawn core's extraction (merged-finger netlist, wiring capacitance from Magic), with every other block on its schematic; model figures are the phase-domain model's, fitted from those benches. Each figure names its run. The loop and amplitude figures come from the tree that placed the regulator in front of the core (533a7dd and the two commits after it, which change only the loop bench's spare run at ff_cold and a race between two threads of the spur bench). The other block figures come from the run of `.ci/run` on a clean clone of commit 03a04d3 on 2026-12-23, on this machine's 8 cores, whose benches the regulator does not reach. That run passed in 6,790 s: the IP's configuration gave SIGNOFF OPEN, with every failing item on the pending list (then the regulator's and the flow's rows), and the drawn core's own configuration gave SIGNOFF PASS (drc, lvs, core_top_band and the missing_contact fault) on one core beside it.
 
-The clean-clone CI run of 4d0de5a, the last commit that changes a circuit, a bench or the configuration, was started at 08:26 on 2026-12-23 and had not ended when this was written, so no figure here comes from it.
+The clean-clone CI run of 4d0de5a, the last commit that changes a circuit, a bench or the configuration, was started at 08:26 on 2026-12-23 and was stopped 46 minutes in, with its loop runs still going, when the shell that had started it was restarted. No figure here comes from it, and no whole CI run has been made on the tree with the regulator.
 
 - The amplitude amplifier was redesigned for a low input offset (`doc/notes/amplitude-amplifier-offset.md`). Its settled offset fell from -30 to +85 mV over the tt samples to -6.2 to +4.5 mV, and all fifteen amplitude samples now lie within -5.3 to +8.4% of the set value, so the amplitude row is met. The third sample had settled 19.5 to 20.7% high at every corner with the earlier amplifier (`doc/notes/amplitude-sample-three.md`). What is left of the spread is the peak detector's.
 - The model's tank fit gained a quadratic term in vtune for the drawn core's bend at -40 °C, and its check is back at 0.2% of frequency (`doc/notes/model-tank-fit-extracted.md`). The logic bench's parameter set was regenerated from the extracted core at tt.
