@@ -16,20 +16,25 @@ CUT ?= vco
 development:
 	signoff sim benches/development.toml loop_from_$(CUT) --corner tt
 
+# Plots from the typical corner of a spec folder, a whole run's or a bench's own (signoff sim)
+lock_plot = $(PYTHON) benches/plot_lock.py $(1)/loop/tt/loop_cycles.csv doc/lock_transient.png
+noise_plot = $(PYTHON) benches/plot_phase_noise.py $(1)/model/tt/noise_spectra.csv doc/phase_noise.png
+tuning_plot = $(PYTHON) benches/plot_tuning.py $(1)/vco/tt/tuning.csv doc/tuning_curves.png \
+	"vco bench at tt, extracted core, real bias and loads"
+
 # Lock transient plot from the last typical-corner lock run
 plot:
-	$(PYTHON) benches/plot_lock.py build/signoff/alktankclock.sim.loop/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
+	$(call lock_plot,build/signoff/alktankclock.sim.loop/spec)
 
 # Phase noise by source from a typical-corner model run
 noise-plot: layout
 	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) benches/plot_phase_noise.py build/signoff/alktankclock.sim.model/spec/model/tt/noise_spectra.csv doc/phase_noise.png
+	$(call noise_plot,build/signoff/alktankclock.sim.model/spec)
 
 # Tuning curves of the extracted core from a typical-corner vco run
 tuning-plot: layout
 	signoff sim $(CONFIG) vco --corner tt
-	$(PYTHON) benches/plot_tuning.py build/signoff/alktankclock.sim.vco/spec/vco/tt/tuning.csv doc/tuning_curves.png \
-		"vco bench at tt, extracted core, real bias and loads"
+	$(call tuning_plot,build/signoff/alktankclock.sim.vco/spec)
 
 # Calibration logic through the stock OpenROAD flow on sky130hd
 flow:
@@ -40,10 +45,9 @@ RUN ?= build/signoff/alktankclock/spec
 CORE_RUN ?= build/signoff/vco_core/spec
 RUN_NAME ?= the last whole run in build/signoff
 plots: build/gds/vco_core.gds
-	$(PYTHON) benches/plot_tuning.py $(RUN)/vco/tt/tuning.csv doc/tuning_curves.png \
-		"vco bench at tt, extracted core, real bias and loads"
-	$(PYTHON) benches/plot_lock.py $(RUN)/loop/tt/loop_cycles.csv doc/lock_transient.png
-	$(PYTHON) benches/plot_phase_noise.py $(RUN)/model/tt/noise_spectra.csv doc/phase_noise.png
+	$(call tuning_plot,$(RUN))
+	$(call lock_plot,$(RUN))
+	$(call noise_plot,$(RUN))
 	$(PYTHON) layout/plot_layout.py $< doc/vco_core_layout.png
 
 datasheet:
