@@ -81,6 +81,7 @@ set pm_state = "$&pm_mid"
 * the hardest case for the loop, and the core's capacitance stays on vcore.
 alter vinj ac = 0
 let extra = 7.6e-3 - $load_state
+set extra_state = "$&extra"
 alter iextra dc = $&extra
 op
 let load_high_ma = 1000*i(vload)
@@ -97,9 +98,13 @@ let pm_high = 180 + phase
 echo "pm_high_deg = $&pm_high"
 set pm_high = "$&pm_high"
 
-* dropout at the lowest supply with the highest current
+* dropout at the lowest supply with the highest current; the core draws less at 1.71 V,
+* so the current load is set again for 7.6 mA in all
 alter vinj ac = 0
 alter vsup dc = 1.71
+op
+let extra_drop = $extra_state + 7.6e-3 - i(vload)
+alter iextra dc = $&extra_drop
 op
 let vcore_drop = v(vcore)
 let load_drop_ma = 1000*i(vload)

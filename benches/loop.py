@@ -225,7 +225,8 @@ class Deck:
         # as in the amplitude bench, took a third off the steps at tt, but the 100-cycle run at ss_hot
         # then stopped on a time step too small at a reference edge, so the loop keeps trtol at 1.
         analysis = f"tran {STEP:g} {stop:g} 0 {STEP:g}"
-        return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes, cancel=cancel)
+        return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes, cancel=cancel,
+                           save_only=True)
 
 
 def trial(deck, name, band, gm_code, vtune):

@@ -40,7 +40,7 @@ INTERRUPTED = re.compile(r"(?im)^tran simulation interrupted\s*$")
 
 
 def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=10800, stop_when=None,
-        cancel=None):
+        cancel=None, save_only=False):
     """Run one deck and return its vectors as arrays keyed by name.
 
     body holds the circuit lines, analysis the analysis command of the .control block,
@@ -49,6 +49,9 @@ def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeo
     it is met; that interruption alone is not an error, and the data run up to it.
     cancel, a threading.Event, ends the run from another thread; a cancelled run raises
     Cancelled and returns nothing.
+    save_only keeps only the written vectors in ngspice's memory, which otherwise holds every
+    node of a transient: a 100-cycle loop run held 4.4 GB, and four side by side ran the machine
+    out of memory. The control lines and stop_when may then use those vectors alone.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,8 +60,9 @@ def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeo
     lines = [f"* {name}"]
     lines += [f".include {path}" for path in includes]
     stop = [f"stop when {stop_when}"] if stop_when else []
+    save = [f"save {' '.join(vectors)}"] if save_only else []
     lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              *stop, analysis, control, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
+              *save, *stop, analysis, control, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
     deck.write_text("\n".join(lines))
     # one write a line, so that runs in threads side by side do not mix their lines
     sys.stdout.write(f"  ngspice {deck.name}\n")

@@ -6,7 +6,7 @@ import time
 
 import pytest
 
-from pll.ngspice import Cancelled, SimulationError, execute
+from pll.ngspice import Cancelled, SimulationError, execute, run
 
 STAND_IN = """#!/bin/sh
 echo "output of $2"
@@ -58,3 +58,24 @@ def test_a_cancelled_run_stops_soon_and_raises(deck, monkeypatch):
 def test_an_unset_cancel_leaves_the_run_alone(deck):
     code, text = execute(deck, timeout=10, cancel=threading.Event())
     assert code == 0 and "output of deck.sp" in text
+
+
+RC_BODY = """vvdd a 0 pulse(0 1 0 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+r2 b 0 1k"""
+
+
+@pytest.mark.parametrize("save_only", [False, True])
+def test_save_only_names_the_written_vectors_before_the_analysis(tmp_path, save_only):
+    data, _ = run("rc", RC_BODY, tmp_path, ["v(b)", "i(vvdd)"], "tran 10p 20n", save_only=save_only)
+    lines = (tmp_path / "rc.sp").read_text().splitlines()
+    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    if save_only:
+        assert saves == [lines.index("tran 10p 20n") - 1]
+        assert lines[saves[0]] == "save v(b) i(vvdd)"
+    else:
+        assert saves == []
+    # the same run either way: saving changes only what ngspice keeps
+    assert data["v(b)"].max() == pytest.approx(0.5, rel=0.01)
+    assert set(data) == {"time", "v(b)", "i(vvdd)"}

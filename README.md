@@ -153,12 +153,12 @@ The `ldo` bench (`benches/ldo.sp`) feeds the regulator and the whole bias block 
 |---|---|---|---|---|
 | Rejection of 1 MHz ripple on vdd and the bias block (dB) | 46.5 | 40.2 | 42.8 | at least 30 at ss_hot |
 | vcore at the Gm search's load (V) | 1.512 | 1.505 | 1.510 | 1.47 to 1.53 (own) |
-| Fall of vcore at 1.71 V and 7.6 mA (mV) | 4.9 | 3.1 | 5.5 | at most 15 (own) |
+| Fall of vcore at 1.71 V and 7.6 mA (mV) | 4.9 | 3.1 | 5.6 | at most 15 (own) |
 | Smallest phase margin, 1.5 mA to 7.6 mA (°) | 61.2 | 69.9 | 57.9 | at least 45 (own) |
 | Dip of vcore when one Gm cell switches on (mV) | 34.4 | 33.7 | 32.0 | at most 50 (own) |
 | vcore with the core off (V) | 1.560 | 1.671 | 1.529 | |
 
-These figures come from `signoff sim signoff/alktankclock.toml ldo --corner CORNER` on the tree that placed the regulator, with the regulator, the bias block and the amplifier on their schematics and the core extracted.
+These figures come from `signoff sim signoff/alktankclock.toml ldo --corner CORNER` on the tree that placed the regulator, with the regulator, the bias block and the amplifier on their schematics and the core extracted; the fall at 1.71 V comes from the same runs after the bench set its current load again at 1.71 V, where the core draws less (before, the load there was 7.42 mA at ff_cold and the fall 5.5 mV).
 
 With the core off, nothing but the divider's 7.5 µA loads the regulator, and at 125 °C the pass device's leakage lifts vcore to 1.67 V. The core pulls it back once it is enabled. The regulator draws about 0.2 mA of its own from vdd. It is placed in `spice/pll.sp`, so it feeds the core in the loop and amplitude benches. The oscillator's block benches (vco, spur, detector_tank, model) still feed the core from the corner's bench supply (1.425, 1.5 and 1.575 V), which brackets the regulator's output, and the loop bench measures the blocks for its model on the regulator's output at its corner. Both are listed in `signoff/pending`, with the regulator's noise, which the noise budget leaves out.
 
@@ -185,7 +185,7 @@ The first run missed the slow corner by 0.61 ns in `band_search`, through the Gr
 
 The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles, which carries the regulator and so the core. It measures the blocks at the corner as the model bench does, in a second thread beside its own runs and with the core on the regulator's output at the corner (from an operating point of the bias block, the regulator and the core), then runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
 
-In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. The amplitude loop is closed in the `amplitude` bench.
+In this run the amplitude amplifier is held at its hand-over state (enable low), so the core runs at the search's 2.8 mA with the preset cells. The amplitude loop is closed in the `amplitude` bench. Every run of the loop's deck keeps only the vectors that it writes out (`save`), since ngspice otherwise keeps every node of the transient in memory, over 4 GB for a 100-cycle run, and four such runs side by side ran the machine out of memory (`doc/notes/loop-memory.md`).
 
 ## The model, the noise budget and the logic bench
 
