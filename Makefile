@@ -50,8 +50,10 @@ plots: build/gds/vco_core.gds
 	$(call noise_plot,$(RUN))
 	$(PYTHON) layout/plot_layout.py $< doc/vco_core_layout.png
 
+# the same table goes into the datasheet and the README's results
 datasheet:
 	$(PYTHON) doc/datasheet_table.py $(RUN) $(CORE_RUN) "$(RUN_NAME)"
+	$(PYTHON) doc/datasheet_table.py $(RUN) $(CORE_RUN) "$(RUN_NAME)" --datasheet README.md > /dev/null
 
 # Each block's shortest bench at the corner crossings, outside CI (results go in doc/crossings.md)
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
