@@ -37,4 +37,4 @@ The side-by-side trials were then taken out again, and the trials run one after 
 
 The landing run of 0cf857d passed in 6,948 s. The regulator and the flow then added two benches, and the regulator sits in the loop's deck, so the loop's runs could only get longer. The loop's runs come last in the rows' order, and signoff hands runs out in that order, so they waited behind about 27 others for the first half hour whatever the number handed out at once (the run of c6c911d above). `make signoff` therefore hands out every run at once (`signoff run -j 32`), and every command bench but the loop's runs under `nice -n 19`. The loop's three runs then start at once and keep a core each, with the niced runs on the cycles that they leave. A schedule of the earlier runs' CPU minutes put the spec check near 80 minutes this way, against about 95 handed out eight at a time. The niced benches wait for spare cycles, so their time-outs were raised (minutes = 90 to 180, and three hours for one ngspice run), which limits only how long a hung run can hold CI.
 
-The landing CI of abdf4fc failed after 5,745 s, when the kernel killed the loop's run at tt for want of memory (see the loop bench's memory note). With each loop run keeping only its written vectors, the clean-clone run of 30fcceb passed in 5,681 s: the spec check took 4,604 s and the faults 1,046 s. The fifteen niced amplitude samples ended the spec check, at 72 to 83 minutes of wall time and 13.5 to 15.1 CPU minutes each; the loop's 100-cycle runs took 30.8 (tt), 26.1 (ss_hot) and 37.7 (ff_cold) minutes beside them.
+The landing CI of abdf4fc failed its spec check after 5,745 s. Only the tail of its log was available; a clean-clone run of the same tree showed the kernel killing the loop's run at tt for want of memory (see the loop bench's memory note). With each loop run keeping only its written vectors, the clean-clone run of 30fcceb passed in 5,681 s: the spec check took 4,604 s and the faults 1,046 s. The fifteen niced amplitude samples ended the spec check, at 72 to 83 minutes of wall time and 13.5 to 15.1 CPU minutes each; the loop's 100-cycle runs took 30.8 (tt), 26.1 (ss_hot) and 37.7 (ff_cold) minutes beside them.
