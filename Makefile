@@ -3,7 +3,7 @@
 CONFIG := signoff/alktankclock.toml
 PYTHON ?= python3
 
-.PHONY: all lock layout layout-plot tuning-plot plot noise-plot plots datasheet flow development crossings test pytest signoff rtl clean
+.PHONY: all lock layout layout-plot tuning-plot plot noise-plot ripple plots datasheet flow development crossings test pytest signoff rtl clean
 
 all: lock
 
@@ -18,7 +18,7 @@ development:
 
 # Plots from the typical corner of a spec folder, a whole run's or a bench's own (signoff sim)
 lock_plot = $(PYTHON) benches/plot_lock.py $(1)/loop/tt/loop_cycles.csv doc/lock_transient.png
-noise_plot = $(PYTHON) benches/plot_phase_noise.py $(1)/model/tt/noise_spectra.csv doc/phase_noise.png
+noise_plot = $(PYTHON) benches/plot_phase_noise.py $(1)/noise/tt/noise_spectra.csv doc/phase_noise.png
 tuning_plot = $(PYTHON) benches/plot_tuning.py $(1)/vco/tt/tuning.csv doc/tuning_curves.png \
 	"vco bench at tt, extracted core, real bias and loads"
 
@@ -26,10 +26,14 @@ tuning_plot = $(PYTHON) benches/plot_tuning.py $(1)/vco/tt/tuning.csv doc/tuning
 plot:
 	$(call lock_plot,build/signoff/alktankclock.sim.loop/spec)
 
-# Phase noise by source from a typical-corner model run
+# Phase noise by source from a typical-corner noise run
 noise-plot: layout
-	signoff sim $(CONFIG) model --corner tt
-	$(call noise_plot,build/signoff/alktankclock.sim.model/spec)
+	signoff sim $(CONFIG) noise --corner tt
+	$(call noise_plot,build/signoff/alktankclock.sim.noise/spec)
+
+# Supply pushing of the oscillator at its typical lock point, outside CI: no row reads it
+ripple: layout
+	signoff sim $(CONFIG) ripple --corner tt
 
 # Tuning curves of the extracted core from a typical-corner vco run
 tuning-plot: layout
@@ -91,9 +95,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each run whole. The drawn core's configuration is short and runs on
-# one core beside the whole IP's; its report is printed after the IP's. The IP's benches all start at
-# once, with the loop's at normal priority and the rest niced (see its configuration), so that the
-# loop, which comes last in the rows' order and runs longest, is not queued behind the others.
+# one core beside the whole IP's; its report is printed after the IP's. Every run of the IP's is handed
+# out at once, and its configuration sets each bench's priority.
 CORE_CONFIG := signoff/vco_core.toml
 SIGNOFF_JOBS ?= 32
 signoff: rtl layout
