@@ -239,7 +239,7 @@ def read_values(folder, rows, corners):
 
 
 def source(row, benches):
-    if row.bench == "model":
+    if row.bench in ("model", "plant", "noise"):
         return "model"
     if f"{row.bench}.{row.quantity}" == "loop.model_error_pct":
         return "model and transistors"

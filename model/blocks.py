@@ -4,6 +4,7 @@ import inspect
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,6 +24,8 @@ TARGET_HZ = REFERENCE_HZ * DIVIDER
 TEMPERATURES = (-40.0, 27.0, 125.0)
 BIT_BANDS = (0, 1, 2, 4, 8)
 TUNING = (0.3, 0.45, 0.65, 0.8, VMID, 0.9, 1.05, 1.25, 1.4)
+# the other temperatures' tables serve the ramps, which stay near the lock voltage
+SIDE_TUNING = (0.45, 0.65, 0.8, VMID, 0.9, 1.05, 1.25)
 WINDOW = (0.45, 1.25)
 GATE_OFFSET = 0.4      # vbias_var above vmid, a starting guess only
 KIT_VARACTOR_NODE = "p2"   # internal node of the kit's varactor model, near the well's voltage
@@ -34,11 +37,30 @@ AC_FREQUENCIES = "dec 8 1e3 1e9"
 # the varactor's series loss shows above 100 MHz, where the loop has no gain
 VARACTOR_FREQUENCIES = "dec 8 1e3 1e8"
 PFD_STEP = 2e-12
+# The plant's PFD and pump-start runs step at 10 ps: at tt the overlap moved by 0.3 ps and no
+# start share by more than 4e-4, at a quarter to a third of the CPU.
+PLANT_STEP = 10e-12
 PUMP_START_CYCLES = 12
 DIVIDER_STEP = 2e-12
 DIVIDER_STOP = 30e-9
 _RUNS = {}
 TANK_SWING = 0.4       # a side, half the set differential peak
+# The varactor sees vtune less the gates' mean, so a run whose gates end r away from vbias_var
+# stands for vtune - r exactly. Each run is corrected by its own r, and the gates need only come
+# near enough that the C-V curve is straight over r.
+SETTLE_TOLERANCE = 12e-3
+# The amplitude moves by about 0.5 mV a mV of gate offset, and at tt the search's code 3 ends
+# within 4 mV of the set amplitude, so a search run near it settles as tightly as they always did.
+SEARCH_TOLERANCE = 2e-3
+SEARCH_MARGIN = 10e-3  # a search run this near the set amplitude settles to SEARCH_TOLERANCE
+SETTLE_TRIALS = 6
+SETTLE_GAIN = 1.17     # gate offset per volt of preset, from the tt search runs
+SETTLE_OFFSET = 0.035  # preset above vbias_var on Gm code 0, the first run of every search
+BAND_WEIGHT = 0.00144  # (1 GHz / f)^2 per band code at tt, for the first prediction only
+BAND_MARGIN = 0.25     # of a band step: a neighbour predicted closer than this is run
+KVCO_GUESS = 800e6
+KVCO_STEP = 0.05
+LOCK_TRIALS = 4
 
 
 # netlist helpers
@@ -127,6 +149,231 @@ def _oscillate(corner, band, vtune, temperature, gm_code, hint=None):
     return result, hint
 
 
+class Oscillator:
+    """Oscillator runs at one corner, each preset from the finished run nearest to it.
+
+    A run is repeated with its preset moved until the gates' mean is within SETTLE_TOLERANCE
+    of vbias_var, and its vtune_v is the tuning voltage corrected by the gates' offset, which
+    acts on the varactor as an equal and opposite change of vtune.
+    """
+
+    def __init__(self, corner, log=print):
+        self.corner, self.log = corner, log
+        self.lock = threading.Lock()
+        self.results, self.offsets, self.bias, self.operating = {}, {}, {}, {}
+        self.simulations = 0
+        self.carry_operating = "operating" in inspect.signature(vco.oscillate).parameters
+        self.no_operating = set()
+
+    def vbias_var(self, temperature):
+        with self.lock:
+            if temperature not in self.bias:
+                self.bias[temperature] = bias_output(self.corner, self.header(temperature), "vbias_var")
+            return self.bias[temperature]
+
+    def header(self, temperature):
+        corner = self.corner
+        return corner["header"] if temperature == corner["temp"] else header_at(corner["header"], temperature, corner["dir"])
+
+    def _offset(self, temperature, band, vtune, gm_code):
+        """Preset above vbias_var of the nearest settled run, the same temperature first."""
+        with self.lock:
+            known = list(self.offsets.items())
+        if not known:
+            return SETTLE_OFFSET
+
+        # the search's next code, from the trend of the offset with the cells on
+        cells = bin(gm_code).count("1")
+        same = sorted((bin(other[3]).count("1"), offset) for other, offset in known
+                      if other[:3] == (temperature, band, round(vtune, 4)) and other[3] != gm_code)
+        if len(same) >= 2 and cells > same[-1][0]:
+            (n0, o0), (n1, o1) = same[-2], same[-1]
+            return o1 + (o1 - o0) / (n1 - n0) * (cells - n1)
+        nearest = min(known, key=lambda item: (item[0][0] != temperature, item[0][3] != gm_code,
+                                               10 * abs(item[0][2] - vtune) + 0.1 * abs(item[0][1] - band)))
+        return nearest[1]
+
+    def _operating(self, temperature, band, vtune, gm_code):
+        """Node voltages of the nearest finished run at this temperature, to start the operating point."""
+        with self.lock:
+            known = [(key, value) for key, value in self.operating.items() if key[0] == temperature]
+        if not known:
+            return {}
+        return min(known, key=lambda item: (item[0][3] != gm_code, abs(item[0][1] - band), abs(item[0][2] - vtune)))[1]
+
+    def run(self, band, vtune, temperature, gm_code, tolerance=SETTLE_TOLERANCE):
+        key = (temperature, band, round(vtune, 4), gm_code)
+        with self.lock:
+            known = self.results.get(key)
+        if known is not None and abs(known["gate_residual_v"]) <= tolerance:
+            return known
+        corner = self.corner
+        header = self.header(temperature)
+        bias = self.vbias_var(temperature)
+        preset = bias + self._offset(temperature, band, vtune, gm_code)
+        tried = []
+        name = f"osc_t{temperature:g}_b{band}_v{vtune:.4f}_g{gm_code}"
+        options = {}
+        if self.carry_operating and temperature not in self.no_operating:
+            options["operating"] = self._operating(temperature, band, vtune, gm_code)
+        for trial in range(SETTLE_TRIALS):
+            arguments = (header, corner["netlist"], corner["vdd"], corner["vcore"], corner["dir"], band, vtune)
+            settings = {"gm_code": gm_code, "name": f"{name}_{trial}", "gate_preset": preset, "vbias_var": bias,
+                        "settle": False}
+            try:
+                result = vco.oscillate(*arguments, **settings, **options)
+            except ngspice.SimulationError as error:
+                if not options:
+                    raise
+
+                # The separate operating point holds no gate preset, and at ff_cold its gmin
+                # stepping overflowed the varactor's model, so the temperature goes without one.
+                self.log(f"  {name}: {error}; run again without the carried operating point", flush=True)
+                with self.lock:
+                    self.no_operating.add(temperature)
+                    self.simulations += 1
+                options = {}
+                result = vco.oscillate(*arguments, **settings)
+            if options:
+                options["operating"] = result["operating"]
+            with self.lock:
+                self.simulations += 1
+            residual = result["gate_residual_v"]
+            tried.append((preset, residual))
+            if abs(residual) <= tolerance:
+                break
+
+            # secant on the preset once two runs are known
+            if len(tried) > 1 and tried[-1][1] != tried[-2][1]:
+                (p0, r0), (p1, r1) = tried[-2], tried[-1]
+                preset = p1 - r1 * (p1 - p0) / (r1 - r0)
+            else:
+                preset -= residual / SETTLE_GAIN
+        else:
+            raise ngspice.SimulationError(f"{name}: the gates stayed {residual * 1e3:.1f} mV from vbias_var "
+                                          f"after {SETTLE_TRIALS} runs")
+        result = dict(result, vtune_v=vtune - residual, trials=len(tried))
+        self.log(f"  {temperature:5.0f} C band {band:2d} gm {gm_code:2d} vtune {vtune:.4f} V: "
+                 f"{result['frequency_hz'] / 1e9:.4f} GHz, {result['amplitude_v'] * 1e3:.0f} mV, "
+                 f"gates {residual * 1e3:+.1f} mV after {len(tried)} runs", flush=True)
+        with self.lock:
+            self.offsets[key] = preset - residual / SETTLE_GAIN - bias
+            self.results[key] = result
+            if "operating" in result:
+                self.operating[key] = result["operating"]
+        return result
+
+
+def search_runs(runs):
+    """Gm code at which the search stops at the corner's temperature, by its own rule."""
+    for code in SEARCH_CODES:
+        result = runs.run(SEARCH_BAND, VMID, runs.corner["temp"], code)
+        if abs(result["amplitude_v"] - SET_AMPLITUDE) <= SEARCH_MARGIN:
+            result = runs.run(SEARCH_BAND, VMID, runs.corner["temp"], code, SEARCH_TOLERANCE)
+        if result["amplitude_v"] >= SET_AMPLITUDE:
+            return code
+    return SEARCH_CODES[-1]
+
+
+def _at_vmid(result):
+    """Frequency at vmid from a run whose gates left it a few mV away."""
+    return result["frequency_hz"] + KVCO_GUESS * (VMID - result["vtune_v"])
+
+
+def nearest_band(runs, gm_code):
+    """Band nearest 4.0 GHz at vmid, predicted from runs with 1/f^2 linear in the band code.
+
+    Every band taken is run, and so is its neighbour across 4.0 GHz unless the prediction
+    puts that neighbour clearly farther away.
+    """
+    temperature = runs.corner["temp"]
+    measured = {SEARCH_BAND: _at_vmid(runs.run(SEARCH_BAND, VMID, temperature, gm_code))}
+    target_y = (1e9 / TARGET_HZ) ** 2
+    for _ in range(16):
+        y = {band: (1e9 / f) ** 2 for band, f in measured.items()}
+        closest = sorted(y, key=lambda band: abs(y[band] - target_y))[:2]
+        weight = BAND_WEIGHT if len(closest) < 2 else (y[closest[0]] - y[closest[1]]) / (closest[0] - closest[1])
+        if not weight > 0:
+            raise ngspice.SimulationError(f"the bands do not step down in frequency: {measured}")
+
+        def predicted(band):
+            if band in measured:
+                return measured[band]
+            return 1e9 / math.sqrt(y[closest[0]] + weight * (band - closest[0]))
+
+        band = min(range(16), key=lambda code: abs(predicted(code) - TARGET_HZ))
+        if band not in measured:
+            measured[band] = _at_vmid(runs.run(band, VMID, temperature, gm_code))
+            continue
+        other = band + 1 if measured[band] > TARGET_HZ else band - 1
+        step = abs(predicted(band + 1 if band < 15 else band - 1) - measured[band])
+        if (0 <= other <= 15 and other not in measured
+                and abs(predicted(other) - TARGET_HZ) < abs(measured[band] - TARGET_HZ) + BAND_MARGIN * step):
+            measured[other] = _at_vmid(runs.run(other, VMID, temperature, gm_code))
+            continue
+        return band, measured
+    raise ngspice.SimulationError(f"the band prediction did not settle: {measured}")
+
+
+def lock_point(runs, band, gm_code):
+    """Lock voltage and Kvco of band at the corner's temperature.
+
+    A pair of runs KVCO_STEP either side of the predicted lock voltage must bracket 4.0 GHz; a
+    parabola through the pair and the nearest other run gives the lock voltage and its slope.
+    """
+    temperature, vdd = runs.corner["temp"], runs.corner["vdd"]
+    centre = runs.run(band, VMID, temperature, gm_code)
+    points = {VMID: centre}
+    vtune = VMID + (TARGET_HZ - centre["frequency_hz"]) / KVCO_GUESS
+    for _ in range(LOCK_TRIALS):
+        vtune = float(np.clip(vtune, 0.2 + KVCO_STEP, vdd - 0.2 - KVCO_STEP))
+        pair = []
+        for value in (vtune - KVCO_STEP, vtune + KVCO_STEP):
+            points[value] = runs.run(band, value, temperature, gm_code)
+            pair.append(points[value])
+        low, high = pair
+        slope = (high["frequency_hz"] - low["frequency_hz"]) / (high["vtune_v"] - low["vtune_v"])
+        if not slope > 0:
+            raise ngspice.SimulationError(f"band {band} does not tune up about {vtune:.3f} V")
+        if low["frequency_hz"] <= TARGET_HZ <= high["frequency_hz"]:
+            break
+        vtune += (TARGET_HZ - 0.5 * (low["frequency_hz"] + high["frequency_hz"])) / slope
+    else:
+        raise ngspice.SimulationError(f"no pair of runs on band {band} brackets {TARGET_HZ / 1e9:g} GHz "
+                                      f"after {LOCK_TRIALS} tries")
+    middle = 0.5 * (low["vtune_v"] + high["vtune_v"])
+    third = min((result for result in points.values() if result is not low and result is not high),
+                key=lambda result: abs(result["vtune_v"] - middle))
+    u = np.array([low["vtune_v"], high["vtune_v"], third["vtune_v"]])
+    f = np.array([low["frequency_hz"], high["frequency_hz"], third["frequency_hz"]])
+    curve = np.polynomial.Polynomial.fit(u, f, 2)
+    roots = [root.real for root in (curve - TARGET_HZ).roots()
+             if abs(root.imag) < 1e-9 and u[0] - 1e-9 <= root.real <= u[1] + 1e-9]
+    if len(roots) != 1:
+        raise ngspice.SimulationError(f"the parabola on band {band} crosses {TARGET_HZ / 1e9:g} GHz "
+                                      f"{len(roots)} times between the pair")
+    lock = float(roots[0])
+    return {"band": band, "vtune_v": lock, "kvco_hz_per_v": float(curve.deriv()(lock)),
+            "points": [(result["vtune_v"], result["frequency_hz"]) for result in points.values()]}
+
+
+def small_signal(corner, log=print):
+    """What the linearised loop needs at the corner's lock point, from short runs of the blocks."""
+    log(f"model small-signal blocks at {corner['name']}: vdd {corner['vdd']} V, {corner['temp']:g} C", flush=True)
+    runs = Oscillator(corner, log)
+    gm_code = search_runs(runs)
+    log(f"  Gm search stops on code {gm_code}", flush=True)
+    band, _ = nearest_band(runs, gm_code)
+    point = lock_point(runs, band, gm_code)
+    log(f"  band {band} locks at {point['vtune_v']:.4f} V, Kvco {point['kvco_hz_per_v'] / 1e6:.1f} MHz/V, "
+        f"{runs.simulations} oscillator runs", flush=True)
+    vtune = point["vtune_v"]
+    params = {"varactor": varactor_node(corner, vtune), "filter": loop_filter(corner, vtune)}
+    pump_figures = pump(corner)
+    params["pump"] = {"up_a": pump_figures["up_a"], "down_a": pump_figures["down_a"]}
+    return params, dict(point, gm_code=gm_code, oscillator_runs=runs.simulations)
+
+
 def search(corner):
     """Gm code at which the search stops at the corner's temperature, by its own rule."""
     hint = None
@@ -137,21 +384,36 @@ def search(corner):
     return SEARCH_CODES[-1]
 
 
-def oscillator(corner, temperature, gm_code):
-    """Tank fit row, band nearest 4.0 GHz and amplitude figures at one temperature."""
-    points, hint = [], None
+def oscillator(corner, temperature, gm_code, runs=None, nearest=True):
+    """Tank fit row, band nearest 4.0 GHz and amplitude figures at one temperature.
+
+    With runs (an Oscillator) every point is taken at its corrected tuning voltage, and away from
+    the nearest temperature the band is tuned over SIDE_TUNING and the core's bare current is not
+    measured.
+    """
+    full = runs is None or nearest
+    hint = None
+
+    def run(band, vtune, code):
+        nonlocal hint
+        if runs is not None:
+            result = runs.run(band, vtune, temperature, code)
+            return result, result["vtune_v"]
+        result, hint = _oscillate(corner, band, vtune, temperature, code, hint=hint)
+        return result, vtune
 
     # one point a band bit at vmid, then the band nearest 4.0 GHz over the tuning range
+    points = []
     for band in BIT_BANDS:
-        result, hint = _oscillate(corner, band, VMID, temperature, gm_code, hint=hint)
-        points.append((band, VMID, result["frequency_hz"]))
+        result, u = run(band, VMID, gm_code)
+        points.append((band, u, result["frequency_hz"]))
     y = {band: (1e9 / f) ** 2 for band, _, f in points}
     weights = [y[1 << bit] - y[0] for bit in range(4)]
     guess = min(range(16), key=lambda band: abs(
         1e9 / math.sqrt(y[0] + sum(w for bit, w in enumerate(weights) if (band >> bit) & 1)) - TARGET_HZ))
-    for vtune in TUNING:
-        result, hint = _oscillate(corner, guess, vtune, temperature, gm_code, hint=hint)
-        points.append((guess, vtune, result["frequency_hz"]))
+    for vtune in TUNING if full else SIDE_TUNING:
+        result, u = run(guess, vtune, gm_code)
+        points.append((guess, u, result["frequency_hz"]))
         if vtune == VMID:
             centre = result
     band, u, f = (np.array(column) for column in zip(*points))
@@ -162,14 +424,15 @@ def oscillator(corner, temperature, gm_code):
         raise ngspice.SimulationError(f"the oscillator gave {centre['amplitude_v'] * 1e3:.0f} mV at {temperature:g} C "
                                       f"on code {gm_code}, too little for the tank resistance")
     rp = math.pi * centre["amplitude_v"] / (2 * centre["supply_a"])
-    bare, hint = _oscillate(corner, guess, VMID, temperature, 0, hint=hint)
+    figures = {"row": row, "band": guess, "rp_ohm": rp, "amplitude_v": centre["amplitude_v"], "points": points}
+    if not full:
+        return figures
+    core, _ = run(guess, VMID, 0)
     cells = bin(gm_code).count("1")
     if cells == 0:
-        centre, hint = _oscillate(corner, guess, VMID, temperature, 15, hint=hint)
+        centre, _ = run(guess, VMID, 15)
         cells = 4
-    cell = (centre["supply_a"] - bare["supply_a"]) / cells
-    return {"row": row, "band": guess, "rp_ohm": rp, "core_a": bare["supply_a"], "cell_a": cell,
-            "amplitude_v": centre["amplitude_v"], "points": points}
+    return figures | {"core_a": core["supply_a"], "cell_a": (centre["supply_a"] - core["supply_a"]) / cells}
 
 
 # varactor node
@@ -267,7 +530,7 @@ def pump(corner):
 
 # PFD
 
-def pfd(corner, vtune):
+def pfd(corner, vtune, step=PFD_STEP):
     """Reset overlap: up and dn widths with ref_in and fdiv on the same edge, PFD loaded by the pump."""
     vdd = corner["vdd"]
     period = 1 / REFERENCE_HZ
@@ -284,7 +547,7 @@ def pfd(corner, vtune):
     ]
     stop = 2e-9 + 5 * period
     data, _ = ngspice.run("model_pfd", "\n".join(lines), corner["dir"], ["v(up)", "v(dn)"],
-                          f"tran {PFD_STEP:g} {stop:g} 0 {PFD_STEP:g}", includes=[corner["header"], corner["netlist"]])
+                          f"tran {step:g} {stop:g} 0 {step:g}", includes=[corner["header"], corner["netlist"]])
     keep = data["time"] > 2e-9 + period
     up = fits.pulse_widths(data["time"][keep], data["v(up)"][keep], vdd / 2)
     down = fits.pulse_widths(data["time"][keep], data["v(dn)"][keep], vdd / 2)
@@ -292,7 +555,7 @@ def pfd(corner, vtune):
             "down_s": float(np.median(down))}
 
 
-def pump_start(corner, vtune, cycles=PUMP_START_CYCLES):
+def pump_start(corner, vtune, cycles=PUMP_START_CYCLES, step=PFD_STEP):
     """Charge of each 1 ns pulse after the pump's enable, as a share of the settled charge.
 
     The enable rises half a reference period before the first reference edge, as in the
@@ -318,7 +581,7 @@ def pump_start(corner, vtune, cycles=PUMP_START_CYCLES):
     ]
     stop = first + cycles * period
     data, _ = ngspice.run("model_pump_start", "\n".join(lines), corner["dir"], ["i(vprobe)"],
-                          f"tran {PFD_STEP:g} {stop:g} 0 {PFD_STEP:g}", includes=[corner["header"], corner["netlist"]])
+                          f"tran {step:g} {stop:g} 0 {step:g}", includes=[corner["header"], corner["netlist"]])
     time, current = data["time"], data["i(vprobe)"]
     charges = []
     for cycle in range(cycles):
@@ -386,22 +649,25 @@ def dividers(corner):
 
 # all blocks
 
-def measure(corner, log=print, every_temperature=True):
+def measure(corner, log=print, every_temperature=True, runs=None):
     """Every block at the corner, as the model's parameter dict, with the raw figures beside it.
 
     Without every_temperature the oscillator is measured at the corner's temperature alone and
     its row stands for the three, which serves runs at that temperature only: the rows are
     joined by interpolation through each temperature, so the corner's row is the same either way.
+    With runs (an Oscillator) the gates' presets are carried from run to run, and the core's bare
+    current is measured at the nearest temperature alone, the only one that the model reads.
     """
     log(f"model blocks at {corner['name']}: vdd {corner['vdd']} V, {corner['temp']:g} C", flush=True)
-    gm_code = search(corner)
+    gm_code = search(corner) if runs is None else search_runs(runs)
     log(f"  Gm search stops on code {gm_code}", flush=True)
     nearest = min(TEMPERATURES, key=lambda t: abs(t - corner["temp"]))
     # The temperatures share nothing but the corner, so each runs in a thread of its own
     temperatures = TEMPERATURES if every_temperature else (nearest,)
     with ThreadPoolExecutor(max_workers=len(temperatures)) as pool:
-        tanks = dict(zip(temperatures, pool.map(lambda temperature: oscillator(corner, temperature, gm_code),
-                                                temperatures)))
+        tanks = dict(zip(temperatures, pool.map(
+            lambda temperature: oscillator(corner, temperature, gm_code, runs, temperature == nearest),
+            temperatures)))
     here = tanks[nearest]
     tanks = {t: tanks.get(t, here) for t in TEMPERATURES}
     rows = [tanks[t]["row"] for t in TEMPERATURES]
@@ -409,7 +675,7 @@ def measure(corner, log=print, every_temperature=True):
     # lock voltage of the nearest band at the corner's temperature, for the small-signal points
     from model.loop import Loop   # noqa: E402  (avoids a cycle at import)
     params = {
-        "generated": f"benches/model.py at {corner['name']}",
+        "generated": f"model.blocks.measure at {corner['name']}",
         "corner": corner["name"],
         "temperature_c": corner["temp"],
         "oscillator": {"temperatures_c": list(TEMPERATURES), "rows": rows},
@@ -423,8 +689,10 @@ def measure(corner, log=print, every_temperature=True):
     params["varactor"] = varactor_node(corner, vtune)
     params["filter"] = loop_filter(corner, vtune)
     pump_figures = pump(corner)
-    params["pump"] = {"up_a": pump_figures["up_a"], "down_a": pump_figures["down_a"], "start": pump_start(corner, vtune)}
-    pfd_figures = pfd(corner, vtune)
+    step = PFD_STEP if runs is None else PLANT_STEP
+    params["pump"] = {"up_a": pump_figures["up_a"], "down_a": pump_figures["down_a"],
+                      "start": pump_start(corner, vtune, step=step)}
+    pfd_figures = pfd(corner, vtune, step)
     params["pfd"] = {"reset_s": pfd_figures["reset_s"], "wide_s": 0.5e-9}
     divider_figures = dividers(corner)
     params["divider"] = {"delay_s": divider_figures["delay_s"]}

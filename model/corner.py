@@ -32,11 +32,7 @@ def loop_figures(params, temperature, log=print):
     icp = pump_current(params, vtune)
     bandwidth, margin = linear.unity_gain(params, icp, kvco)
     log(f"  lock point: band {band}, {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, Icp {icp * 1e6:.1f} uA", flush=True)
-    log(f"  filter: R1 {params['filter']['r1_ohm']:.0f} Ohm, C1 {params['filter']['c1_f'] * 1e12:.2f} pF, "
-        f"C2 {params['filter']['c2_f'] * 1e12:.3f} pF, R3 {params['filter']['r3_ohm']:.0f} Ohm", flush=True)
-    var = params["varactor"]
-    log(f"  varactor node: well {var['c_well_f'] * 1e12:.3f} pF, varactor {var['c_var_f'] * 1e12:.3f} pF, "
-        f"coupling {var['c_couple_f'] * 1e12:.2f} pF, gate bias {var['r_gate_ohm'] / 1e3:.0f} kOhm", flush=True)
+    _log_network(params, log)
 
     ramps = {}
     for name, start, stop in (("heating", RAMP_LOW, RAMP_HIGH), ("cooling", RAMP_HIGH, RAMP_LOW)):
@@ -47,6 +43,25 @@ def loop_figures(params, temperature, log=print):
             f"{result['cycles']} cycles in {result['seconds']:.1f} s", flush=True)
     return {"band": band, "vtune_v": vtune, "kvco_hz_per_v": kvco, "icp_a": icp,
             "bandwidth_hz": bandwidth, "margin_deg": margin, "ramps": ramps}
+
+
+def small_signal(corner, log=print):
+    """Bandwidth and phase margin from short runs at the corner's lock point, without the plant's tables."""
+    params, point = blocks.small_signal(corner, log)
+    icp = pump_current(params, point["vtune_v"])
+    bandwidth, margin = linear.unity_gain(params, icp, point["kvco_hz_per_v"])
+    log(f"  lock point: band {point['band']}, {point['vtune_v']:.4f} V, Kvco {point['kvco_hz_per_v'] / 1e6:.1f} MHz/V, "
+        f"Icp {icp * 1e6:.1f} uA", flush=True)
+    _log_network(params, log)
+    return params, dict(point, icp_a=icp, bandwidth_hz=bandwidth, margin_deg=margin)
+
+
+def _log_network(params, log):
+    log(f"  filter: R1 {params['filter']['r1_ohm']:.0f} Ohm, C1 {params['filter']['c1_f'] * 1e12:.2f} pF, "
+        f"C2 {params['filter']['c2_f'] * 1e12:.3f} pF, R3 {params['filter']['r3_ohm']:.0f} Ohm", flush=True)
+    var = params["varactor"]
+    log(f"  varactor node: well {var['c_well_f'] * 1e12:.3f} pF, varactor {var['c_var_f'] * 1e12:.3f} pF, "
+        f"coupling {var['c_couple_f'] * 1e12:.2f} pF, gate bias {var['r_gate_ohm'] / 1e3:.0f} kOhm", flush=True)
 
 
 def noise(corner, params, loop, gm_code):
@@ -78,9 +93,13 @@ def cold_start(params_path, temperature, folder, log=print):
     raise RuntimeError(f"the cold start gave no lock_time_us (exit {done.returncode}); see {folder}/cold_start.log")
 
 
-def characterise(corner, log=print, every_temperature=True):
-    """Measure the blocks and write the corner's parameters to the run folder."""
-    params, figures = blocks.measure(corner, log, every_temperature)
+def characterise(corner, log=print, every_temperature=True, runs=None):
+    """Measure the blocks and write the corner's parameters to the run folder.
+
+    runs (a model.blocks.Oscillator) carries the gates' presets from run to run, which the
+    plant bench needs for its CPU budget; without it the oscillator runs as it always has.
+    """
+    params, figures = blocks.measure(corner, log, every_temperature, runs)
     path = corner["dir"] / "model_params.json"
     save_params(params, path)
     (corner["dir"] / "model_blocks.json").write_text(json.dumps(figures, indent=1, default=_plain) + "\n")

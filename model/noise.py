@@ -623,11 +623,11 @@ def divider_noise(corner, level, wave):
     return math.sqrt(variance) / slew, trip
 
 
-def tank_loss(corner, point, carrier):
+def tank_loss(corner, point, carrier, tank_level):
     """Tank's differential parallel resistance at the lock point and the control node's capacitance, by AC.
 
     As in the vco bench, the pair's operating-point gm is added back to the admittance at
-    resonance.
+    resonance. tank_level (V), the outputs' mean while oscillating, starts the operating point.
     """
     guess = vco.bias_guess(corner["header"], corner["netlist"], corner["vdd"], corner["dir"])
     body = vco.deck(corner["vdd"], corner["vcore"], point["band"], point["vtune"], point["gm_code"], guess=guess)
@@ -635,6 +635,9 @@ def tank_loss(corner, point, carrier):
     body = re.sub(r"(?m)^vtune vtune 0 .*$", f"vtune vtune 0 dc {point['vtune']:.6g} ac 0", body)
     # as in the vco bench's AC runs: a small gmin keeps the varactor's model out of gmin stepping
     body = body.replace("rshunt=1e15", "rshunt=1e12 gmin=1e-15 itl1=1000")
+    # Start the tank's nodes at their level: from the bias guess alone Newton fell back to gmin
+    # stepping at tt, where the varactor's model overflowed (cosh) and failed the run
+    body += "\n" + " ".join([".nodeset"] + [f"v({node})={tank_level:.4f}" for node in ("outp", "outn", "ct")])
     gm_sum = " + ".join(f"@{device}[gm]" for device in vco.pair_devices(corner["netlist"]))
     control = "\n".join([
         f"let gm_pairs = {gm_sum}", "print gm_pairs",
@@ -744,7 +747,7 @@ def noise_budget(corner, blocks=None, loop=None, log=print):
     white, excess = core_noise(corner, point, isf["bias"], real_bias=False)
     white_real, excess_real = core_noise(corner, point, isf["bias"], real_bias=True)
     log("  tank loss by AC", flush=True)
-    tank = tank_loss(corner, point, carrier)
+    tank = tank_loss(corner, point, carrier, isf["tank_level"])
 
     offsets = GRID
     spectra = {}

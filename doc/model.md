@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model in `model/` steps the loop once per reference cycle. Each step starts at a rising reference edge and runs the filter, the PFD and the divided oscillator phase through the 8 ns that follow, event by event. It is compiled with numba, so a temperature ramp of 10.3 million cycles takes about 8 s on one core. Every parameter comes from a block run at the corner by `benches/model.py`, and the same parameters drive the plant that the logic's cocotb bench closes its loops around.
+The model in `model/` steps the loop once per reference cycle. Each step starts at a rising reference edge and runs the filter, the PFD and the divided oscillator phase through the 8 ns that follow, event by event. It is compiled with numba, so a temperature ramp of 10.3 million cycles takes about 8 s on one core. Every parameter comes from a block run at the corner by `benches/plant.py`, and the same parameters drive the plant that the logic's cocotb bench closes its loops around.
 
 Phase is kept in seconds of reference time. The phase error of a cycle is the time by which its fdiv edge lags its rising reference edge, so a positive error gives an up pulse.
 
@@ -38,7 +38,7 @@ where H(s) is the varactor voltage u per ampere into vctrl, solved from (sC + G)
 
 ## Parameters
 
-The bench writes the parameters of its corner to `model_params.json` in its run folder. `tests/cases/model_tt.json` is the typical set, written by `benches/model.py --write-case tests/cases/model_tt.json` at tt.
+The bench writes the parameters of its corner to `model_params.json` in its run folder. `tests/cases/model_tt.json` is the typical set, written by `benches/plant.py --write-case tests/cases/model_tt.json` at tt.
 
 | Section, key | Meaning | Source |
 |---|---|---|
@@ -85,6 +85,6 @@ The amplitude is (2/π)·(core + cells·cell)·Rp, followed through a first-orde
 
 ## Running it
 
-`benches/model.py` runs as the `model` bench at each corner. It prints the bandwidth, the phase margin, the slips of both ramps and their run times, and at tt the noise budget of `model/noise.py`. It then calls `benches/cold_start.py` with the corner's parameters for the lock time. The loop bench (`benches/loop.py`) measures the same blocks after its transistor run, runs the model on its own 1 ns step on the transistor run's band, with the pump enabled half a period before the step as on the transistors, and prints the largest difference between the two error sequences as a share of the step (`model_error_pct`).
+Three benches share the block runs' code and each measures what it needs at its corner. `benches/model.py` (bench `model`) finds the Gm code, the band nearest 4.0 GHz and its lock voltage and Kvco from a few oscillator runs, measures the varactor node and the filter by AC and the pump's currents, and prints the linearised loop's bandwidth and phase margin. `benches/plant.py` (bench `plant`) builds the oscillator's tables at -40, 27 and 125 °C and every other block of the model, runs both temperature ramps, and calls `benches/cold_start.py` with the corner's parameters for the lock time. `benches/noise.py` (bench `noise`, at tt) finds the same lock point and linearised loop as the model bench and runs the noise budget of `model/noise.py`. The loop bench (`benches/loop.py`) measures the same blocks after its transistor run, runs the model on its own 1 ns step on the transistor run's band, with the pump enabled half a period before the step as on the transistors, and prints the largest difference between the two error sequences as a share of the step (`model_error_pct`).
 
 Note that the model holds no device noise, so its errors are those of a noiseless loop. The varactor's gate network is fitted as a single doublet, while the kit's resistor adds a slower tail that the fit averages, within 3% of the admittance.

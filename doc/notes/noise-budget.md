@@ -1,6 +1,6 @@
 # Noise budget
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter and the oscillator's phase noise are estimates. They combine the oscillator's impulse sensitivity, measured with charge kicks in a transient, with device noise from .noise at operating points, and shape each source with the linear loop of the exact filter ladder. `model/noise.py` does all of it at one corner. `benches/model.py` calls its `noise_budget(corner, point, loop)` at tt. You can also run it on its own through a command bench (`python3 -m model.noise`), which prints the figures below and writes `noise_spectra.csv` in the run folder.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter and the oscillator's phase noise are estimates. They combine the oscillator's impulse sensitivity, measured with charge kicks in a transient, with device noise from .noise at operating points, and shape each source with the linear loop of the exact filter ladder. `model/noise.py` does all of it at one corner. `benches/noise.py`, the `noise` bench at tt, finds the lock point and the linearised loop as the model bench does and calls its `noise_budget(corner, point, loop)`. You can also run it on its own through a command bench (`python3 -m model.noise`), which prints the figures below and writes `noise_spectra.csv` in the run folder.
 
 ## Method
 
