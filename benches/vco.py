@@ -33,7 +33,12 @@ NOISE_OFFSET = 1e6
 GATE_TOLERANCE = 2e-3
 SWEEP_TOLERANCE = 3e-3
 GATE_TRIALS = 6
+PRESET_GAIN = 1.15
+PEAK_SLOPES = (0.3, 1.2)
+PEAK_MARGIN = 10e-3
 LOCK_TOLERANCE = 2e6
+TIE_MARGIN = 3e6
+TIE_TOLERANCE = 0.5e-3
 LOCK_TRIALS = 6
 KVCO_STEP = 0.05
 RIPPLE_V = 10e-3
@@ -111,7 +116,8 @@ def nodeset(guess):
 
 
 def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=None,
-         gate_preset=None, ripple=0.0, temperature=None, guess=None, vbias_var=None):
+         gate_preset=None, ripple=0.0, temperature=None, guess=None, vbias_var=None, operating=None,
+         converters=True):
     """Circuit lines of the oscillator with the real bias block and its real loads.
 
     The core tail comes from the bias block's fixed_bias (the search current) unless
@@ -121,7 +127,11 @@ def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=N
     block's output at its own operating point meanwhile, so that the preset does not pull
     that filtered node. ripple
     is the peak of a 1 MHz sine on vdd. guess holds node voltages for the operating point's
-    start (see bias_guess).
+    start (see bias_guess). operating, node voltages of a finished run's operating point,
+    replaces the guess as .nodeset, so that the point converges in a few Newton steps where
+    it otherwise falls back on gmin stepping. Without converters, the divider's outputs drive
+    no CML-to-CMOS converter: the tank sees the same divider input, the 48 band points at tt
+    moved by 0.04 MHz on average, and a run took about a fifth less CPU.
     """
     band_pins = " ".join("vdd" if level else "0" for level in _bits(band))
     gm_pins = " ".join("vdd" if level else "0" for level in _bits(gm_code))
@@ -146,13 +156,15 @@ def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=N
         # bias block, enabled, with the pump's and amplifier's inputs as its loads
         *BIAS_LOADS,
 
-        # divider with both converters, as in the loop
+        # divider, with both converters as in the loop unless left out
         "xdiv2 outp outn i_p i_n q_p q_n ibias_div vdd 0 div2_cml",
-        "xbuf_out i_p i_n clk_out_p clk_out_n vdd 0 cml_to_cmos",
-        "xbuf_fb q_p q_n fb_clk fb_clkb vdd 0 cml_to_cmos",
-        "cload_p clk_out_p 0 100f",
-        "cload_n clk_out_n 0 100f",
-        "cload_fb fb_clk 0 10f",
+        *([
+            "xbuf_out i_p i_n clk_out_p clk_out_n vdd 0 cml_to_cmos",
+            "xbuf_fb q_p q_n fb_clk fb_clkb vdd 0 cml_to_cmos",
+            "cload_p clk_out_p 0 100f",
+            "cload_n clk_out_n 0 100f",
+            "cload_fb fb_clk 0 10f",
+        ] if converters else []),
 
         # peak detector on the search's reference
         "xdetector outp outn ct 0 vset peak reference check cmp_ref ibias_det vdd 0 peak_detector",
@@ -179,7 +191,12 @@ def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=N
     else:
         lines.append(" ".join([".nodeset"] + [f"v({node})={(guess or {}).get('vbias_var', GATE_GUESS):.4f}"
                                               for node in GATES]))
-    lines += nodeset(guess or {})
+    if operating:
+        explicit = {f"xvco.xcore.bank_{side}{bit}" for bit in range(4) for side in "pn"}
+        explicit |= {f"xvco.xvaractor.xvar_{side}.p2" for side in "pn"} | set(GATES) | {"vbias_var"}
+        lines += nodeset({name: value for name, value in operating.items() if name not in explicit})
+    else:
+        lines += nodeset(guess or {})
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
     return "\n".join(lines)
@@ -187,7 +204,8 @@ def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=N
 
 def oscillate(header, netlist, vdd, vcore, folder, band, vtune, gm_code=GM_ALL,
               core_current=None, core_bias=None, name=None, stop=STOP, temperature=None,
-              gate_preset=None, settle=True, vbias_var=None, tolerance=GATE_TOLERANCE):
+              gate_preset=None, settle=True, vbias_var=None, tolerance=GATE_TOLERANCE, operating=None,
+              converters=True):
     """Run the oscillator at one point and return its frequency, amplitude and supply current.
 
     The varactor gates start from gate_preset, or from vbias_var when None. vbias_var is the
@@ -199,7 +217,8 @@ def oscillate(header, netlist, vdd, vcore, folder, band, vtune, gm_code=GM_ALL,
     Returns a dict: frequency_hz, amplitude_v (differential peak), supply_a (mean current
     from vcore, replicas included), power_w, tank_level_v (the outputs' mean), gate_preset_v,
     gate_residual_v (gates' mean minus vbias_var), vbias_var_v and runs, all over the last
-    MEASURE of the run.
+    MEASURE of the run. With operating (a dict, empty for none yet), its node voltages start
+    the operating point (see deck), and the result's operating holds this run's own.
     """
     name = name or f"osc_b{band}_v{vtune:.3f}_g{gm_code}"
     vectors = ["v(outp)", "v(outn)", "i(vcore)", "v(vbias_var)"] + [f"v({node})" for node in GATES]
@@ -210,9 +229,14 @@ def oscillate(header, netlist, vdd, vcore, folder, band, vtune, gm_code=GM_ALL,
     preset = vbias_var if gate_preset is None else gate_preset
     for run in range(GATE_TRIALS):
         body = deck(vdd, vcore, band, vtune, gm_code, core_current, core_bias, preset, temperature=temperature,
-                    guess=guess, vbias_var=vbias_var)
-        data, _ = ngspice.run(f"{name}_{run}", body, folder, vectors, f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-                              includes=[header, netlist])
+                    guess=guess, vbias_var=vbias_var, operating=operating, converters=converters)
+        analysis = f"tran {STEP:g} {stop:g} 0 {STEP:g}"
+
+        # Record the operating point with a transient of one step, which holds the gates at their
+        # .ic as the real run does: a plain op ignores .ic, and its gmin stepping overflowed (cosh)
+        if operating is not None:
+            analysis = f"tran {STEP:g} {STEP:g}\nwrdata {name}_{run}_op.txt all\n{analysis}"
+        data, text = ngspice.run(f"{name}_{run}", body, folder, vectors, analysis, includes=[header, netlist])
         time = data["time"]
         gate = 0.5 * (data[f"v({GATES[0]})"] + data[f"v({GATES[1]})"])
         residual = waveform.average(time, gate, start, stop) - vbias_var
@@ -229,9 +253,31 @@ def oscillate(header, netlist, vdd, vcore, folder, band, vtune, gm_code=GM_ALL,
     amplitude = 0.5 * (differential[inside].max() - differential[inside].min())
     supply = -waveform.average(time, data["i(vcore)"], start, stop)
     level = waveform.average(time, 0.5 * (data["v(outp)"] + data["v(outn)"]), start, stop)
-    return {"frequency_hz": float(frequency), "amplitude_v": float(amplitude),
-            "supply_a": supply, "power_w": supply * vcore, "tank_level_v": level,
-            "gate_preset_v": preset, "gate_residual_v": residual, "vbias_var_v": vbias_var, "runs": run + 1}
+    result = {"frequency_hz": float(frequency), "amplitude_v": float(amplitude),
+              "supply_a": supply, "power_w": supply * vcore, "tank_level_v": level,
+              "gate_preset_v": preset, "gate_residual_v": residual, "vbias_var_v": vbias_var, "runs": run + 1}
+    if operating is not None:
+        result["operating"] = operating_point(Path(folder) / f"{name}_{run}_op.txt")
+        result["gmin_stepping"] = "gmin stepping" in text
+    return result
+
+
+def operating_point(path):
+    """Node voltages at the first point of a transient written by 'wrdata all', without currents."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise ngspice.SimulationError(f"{path}: {error.strerror}") from None
+    names, values = lines[0].split(), lines[1].split() if len(lines) > 1 else []
+    if len(names) < 2 or len(values) != len(names):
+        raise ngspice.SimulationError(f"{path}: no header and first row of node voltages")
+    found = {}
+    for name, value in zip(names[1:], values[1:]):
+        if "#" not in name and "(" not in name and name != "time":
+            found.setdefault(name, float(value))
+    if not found:
+        raise ngspice.SimulationError(f"{path}: no node voltage in the operating point")
+    return found
 
 
 POINTS = {}
@@ -421,34 +467,183 @@ def band_figures(middle, top, bottom):
     return max(steps), min(overlaps)
 
 
+def band_choice(frequencies, target=TARGET_HZ, count=16):
+    """Band nearest target from the bands run so far, or the bands to run next.
+
+    frequencies maps bands to their frequency at one vtune. The frequency falls as the code
+    rises, so the answer is settled once the last band at or above target and the next band
+    below it are both known, or target lies past an end of the range. Until then the next
+    bands are the pair around the position where 1/f^2, close to linear in the code, meets
+    target. Returns (band, []) or (None, bands).
+    """
+    if len(frequencies) < 2 or not all(math.isfinite(value) and value > 0 for value in frequencies.values()):
+        raise waveform.MeasurementError("the band's position needs two bands or more with a frequency")
+    ordered = [frequencies[band] for band in sorted(frequencies)]
+    if any(slower >= faster for faster, slower in zip(ordered, ordered[1:])):
+        raise waveform.MeasurementError(f"the frequency does not fall with the code over bands {sorted(frequencies)}")
+    above = [band for band, value in frequencies.items() if value >= target]
+    below = [band for band, value in frequencies.items() if value < target]
+    high, low = max(above, default=None), min(below, default=None)
+    if high is not None and low == high + 1:
+        return (high if frequencies[high] - target <= target - frequencies[low] else low), []
+    if low == 0:
+        return 0, []
+    if high == count - 1:
+        return count - 1, []
+
+    # fit 1/f^2 through the two bands nearest target
+    first, second = sorted(frequencies, key=lambda band: abs(frequencies[band] - target))[:2]
+    slope = (frequencies[second] ** -2 - frequencies[first] ** -2) / (second - first)
+    position = first + (target ** -2 - frequencies[first] ** -2) / slope
+    lower = int(np.clip(math.floor(position), 0, count - 2))
+    wanted = [band for band in (lower, lower + 1) if band not in frequencies]
+    if not wanted:
+        wanted = [high + 1] if high is not None and high + 1 not in frequencies else [low - 1]
+    return None, wanted
+
+
+def predicted_shift(shifts, band, vtune, gm_code):
+    """Gates' shift from preset to settled mean expected at a point, from finished runs.
+
+    shifts maps (vtune, band, gm_code) to the shift. The shift is smooth in the band, so at a
+    vtune with two bands known it is interpolated or extrapolated linearly in the band; with
+    one band known, the band's trend is taken from the nearest vtune that has both bands.
+    Otherwise the same band at the nearest vtune serves, then the same point at the code
+    nearest in cells, then the nearest run of any code.
+    Returns 0 with nothing known.
+    """
+    same = {other_band: shift for (other_vtune, other_band, code), shift in shifts.items()
+            if code == gm_code and abs(other_vtune - vtune) < 1e-6}
+    if len(same) >= 2:
+        first, second = sorted(same, key=lambda other: (abs(other - band), other))[:2]
+        return same[first] + (same[second] - same[first]) * (band - first) / (second - first)
+    if same:
+        (known, shift), = same.items()
+        trends = [(abs(other_vtune - vtune), shifts[other_vtune, band, gm_code] - shifts[other_vtune, known, gm_code])
+                  for other_vtune, other_band, code in shifts
+                  if code == gm_code and other_band == band and (other_vtune, known, gm_code) in shifts]
+        return shift + (min(trends)[1] if trends else 0.0)
+    across = [(abs(other_vtune - vtune), shift) for (other_vtune, other_band, code), shift in shifts.items()
+              if code == gm_code and other_band == band]
+    if across:
+        return min(across)[1]
+
+    # Take other codes at the same point, where the next code's shift grows by about half the last step
+    cells = {bin(code).count("1"): shift for (other_vtune, other_band, code), shift in shifts.items()
+             if other_band == band and abs(other_vtune - vtune) < 1e-6}
+    wanted = bin(gm_code).count("1")
+    if cells:
+        fewer = sorted(count for count in cells if count < wanted)
+        if len(fewer) >= 2 and fewer[-1] == max(cells):
+            return cells[fewer[-1]] + 0.5 * (cells[fewer[-1]] - cells[fewer[-2]])
+        return cells[min(cells, key=lambda count: (abs(count - wanted), -count))]
+    if not shifts:
+        return 0.0
+    nearest = min(shifts, key=lambda other: (10 * abs(other[0] - vtune) + 0.1 * abs(other[1] - band)
+                                             + (other[2] != gm_code)))
+    return shifts[nearest]
+
+
+def decided(amplitude, residual, set_value=SET_AMPLITUDE):
+    """Whether a peak measured with the gates residual away from vbias_var is above set_value, or None.
+
+    The settled peak lies at amplitude + k * residual with k within PEAK_SLOPES (about 0.5 to
+    0.9 at tt), and the answer stands only where that whole span, widened by PEAK_MARGIN, lies
+    on one side of set_value.
+    """
+    ends = [amplitude + slope * residual for slope in PEAK_SLOPES]
+    if max(ends) < set_value - PEAK_MARGIN:
+        return False
+    if min(ends) >= set_value + PEAK_MARGIN:
+        return True
+    return None
+
+
 class Bench:
-    """One corner's runs, with the gates' preset carried from run to run."""
+    """One corner's runs, with the gates' preset and the operating point carried from run to run."""
 
     def __init__(self, setting):
         self.setting = setting
         self.shifts = {}
+        self.results = {}
+        self.operating = {}
         self.residuals = []
+        self.simulations = 0
         self.lock = threading.Lock()
         self.gm_code = GM_ALL
         self.vbias_var = None
+        self.band_margin = math.inf
+        self.carry = True
+        self.converters = True
 
     def run(self, band, vtune, gm_code=None, name=None, tolerance=SWEEP_TOLERANCE):
-        """Oscillate with the gates preset from the finished run nearest in vtune, band and code."""
+        """Oscillate with the gates preset from the finished runs, until their mean is within tolerance.
+
+        The preset moves by a secant on the gates' residual, and a point already run within
+        tolerance is not run again.
+        """
         gm_code = self.gm_code if gm_code is None else gm_code
+        key = (band, round(vtune, 6), gm_code)
         with self.lock:
-            nearest = min(self.shifts, default=None, key=lambda other: (
-                10 * abs(other[0] - vtune) + 0.1 * abs(other[1] - band) + (other[2] != gm_code)))
-            preset = None if nearest is None else self.vbias_var - self.shifts[nearest]
+            if key in self.results and abs(self.results[key]["gate_residual_v"]) <= tolerance:
+                return self.results[key]
+            preset = self.vbias_var - predicted_shift(self.shifts, band, vtune, gm_code)
+            start = min(self.operating.items(), default=(None, {}), key=lambda item: (
+                item[0][2] != gm_code, abs(item[0][1] - band) + 10 * abs(item[0][0] - vtune)))[1]
+            if not self.carry:
+                start = None
         setting = self.setting
-        result = oscillate(setting["header"], setting["netlist"], setting["vdd"], setting["vcore"], setting["dir"],
-                           band, vtune, gm_code, name=name, gate_preset=preset, vbias_var=self.vbias_var,
-                           tolerance=tolerance)
+        name = name or f"osc_b{band}_v{vtune:.3f}_g{gm_code}"
+        tried = []
+        for trial in range(GATE_TRIALS):
+            arguments = (setting["header"], setting["netlist"], setting["vdd"], setting["vcore"], setting["dir"],
+                         band, vtune, gm_code)
+            options = {"gate_preset": preset, "vbias_var": self.vbias_var, "settle": False,
+                       "converters": self.converters}
+            try:
+                result = oscillate(*arguments, name=f"{name}_{trial}", operating=start, **options)
+            except ngspice.SimulationError as error:
+                if start is None:
+                    raise
+
+                # Run again from the bias block's guess, in case the carried point led Newton astray
+                print(f"  {name}_{trial}: {error}; run again without the carried operating point", flush=True)
+                with self.lock:
+                    self.carry = False
+                    self.simulations += 1
+                start = None
+                result = oscillate(*arguments, name=f"{name}_{trial}b", **options)
+            # Stop carrying where a carried point still needs gmin stepping, since each run then pays it twice
+            if start and result.get("gmin_stepping"):
+                with self.lock:
+                    self.carry = False
+            start = result.get("operating") if self.carry else None
+            residual = result["gate_residual_v"]
+            tried.append((preset, residual))
+            with self.lock:
+                self.simulations += 1
+                self.shifts[round(vtune, 6), band, gm_code] = self.vbias_var + residual - preset
+                if start is not None:
+                    self.operating[round(vtune, 6), band, gm_code] = start
+            if abs(residual) <= tolerance:
+                break
+            gain = PRESET_GAIN
+            if len(tried) > 1:
+                (preset_0, residual_0), (preset_1, residual_1) = tried[-2:]
+                if preset_1 != preset_0 and 0.3 < (residual_1 - residual_0) / (preset_1 - preset_0) < 3:
+                    gain = (residual_1 - residual_0) / (preset_1 - preset_0)
+            preset -= residual / gain
+        else:
+            raise ngspice.SimulationError(f"{name}: the gates stayed {residual * 1e3:.1f} mV from vbias_var "
+                                          f"after {GATE_TRIALS} runs")
+        result["runs"] = len(tried)
         with self.lock:
-            self.shifts[vtune, band, gm_code] = result["vbias_var_v"] + result["gate_residual_v"] - result["gate_preset_v"]
-            self.residuals.append(abs(result["gate_residual_v"]))
+            self.results[key] = result
+            if math.isfinite(tolerance):
+                self.residuals.append(abs(residual))
         print(f"  band {band:2d} gm {gm_code:2d} vtune {vtune:.3f} V: {result['frequency_hz'] / 1e9:.4f} GHz, "
-              f"{result['amplitude_v'] * 1e3:.0f} mV, gates {result['gate_residual_v'] * 1e3:+.1f} mV "
-              f"after {result['runs']} runs", flush=True)
+              f"{result['amplitude_v'] * 1e3:.0f} mV, gates {residual * 1e3:+.1f} mV "
+              f"after {len(tried)} runs", flush=True)
         return result
 
     def many(self, points, gm_code=None, tolerance=SWEEP_TOLERANCE):
@@ -468,46 +663,131 @@ class Bench:
         span = 2 * KVCO_STEP - (high["gate_residual_v"] - low["gate_residual_v"])
         return (high["frequency_hz"] - low["frequency_hz"]) / span
 
+    def bias(self):
+        """Bias block's operating point, checked, with vbias_var kept for the runs' presets."""
+        setting = self.setting
+        point = bias_point(setting["header"], setting["netlist"], setting["vdd"], setting["vcore"], setting["dir"])
+        vmid, self.vbias_var = point["v(vmid)"], point["v(vbias_var)"]
+        if not 0.6 < vmid < 1.1:
+            raise ngspice.SimulationError(f"vmid is {vmid:.3f} V: the bias block has not started")
+        print(f"  bias: vmid {vmid:.4f} V, vbias_var {self.vbias_var:.4f} V, vset {point['v(vset)']:.4f} V, "
+              f"replicas {point['i_fixed'] * 1e6:.1f} and {point['i_cell'] * 1e6:.1f} uA", flush=True)
+        return point
+
+    def search(self, vmid, every=True):
+        """Gm search at SEARCH_BAND with vtune at vmid, one code at a time so that each presets the next.
+
+        Without every, the codes after the first that reaches the set value are not run, since
+        the search stops there, and a code whose first run settles the comparison either way is
+        not run again (see decided). Sets gm_code and returns it, whether the set value was
+        reached and the runs by code.
+        """
+        print(f"  Gm search at band {SEARCH_BAND}", flush=True)
+        searched = {}
+        for code in SEARCH_CODES:
+            if every:
+                searched[code] = self.run(SEARCH_BAND, vmid, code)
+            else:
+                first = self.run(SEARCH_BAND, vmid, code, tolerance=math.inf)
+                if decided(first["amplitude_v"], first["gate_residual_v"]) is False:
+                    searched[code] = first
+                    continue
+                searched[code] = self.run(SEARCH_BAND, vmid, code)
+            if not every and searched[code]["amplitude_v"] >= SET_AMPLITUDE:
+                break
+        peaks = {code: result["amplitude_v"] for code, result in searched.items()}
+        self.gm_code, reached = search_code(peaks, codes=tuple(searched))
+        print(f"  Gm search stops at code {self.gm_code:04b}: " + ", ".join(
+              f"{code:04b} {peak * 1e3:.0f} mV" for code, peak in peaks.items()), flush=True)
+        return self.gm_code, reached, searched
+
+    def sweep(self, bands, vtune):
+        """Every band at one vtune, outward from SEARCH_BAND, the first alone so that it presets the rest."""
+        order = sorted(bands, key=lambda band: (abs(band - SEARCH_BAND), band))
+        results = {(order[0], vtune): self.run(order[0], vtune)}
+        results |= self.many([(band, vtune) for band in order[1:]])
+        return results
+
+    def nearest_band(self, vmid):
+        """Band whose frequency at vmid is nearest TARGET_HZ, from a few runs rather than every band.
+
+        Where the two bands around TARGET_HZ lie within TIE_MARGIN of the same distance, both
+        are run again with the gates settled to TIE_TOLERANCE, because the sweep's tolerance
+        alone moves a band by up to 3 MHz and could pick either.
+        """
+        known = {SEARCH_BAND: self.run(SEARCH_BAND, vmid)["frequency_hz"]}
+        known[15 if known[SEARCH_BAND] >= TARGET_HZ else 0] = None
+        wanted = [band for band, value in known.items() if value is None]
+        for _ in range(8):
+            runs = self.many([(band, vmid) for band in wanted])
+            known |= {band: result["frequency_hz"] for (band, _), result in runs.items()}
+            band, wanted = band_choice(known)
+            if band is not None:
+                break
+        else:
+            raise ngspice.SimulationError(f"no band nearest {TARGET_HZ / 1e9:g} GHz settled from bands {sorted(known)}")
+
+        # settle a near tie more tightly
+        pair = [other for other in (band - 1, band, band + 1) if other in known]
+        pair = sorted(pair, key=lambda other: abs(known[other] - TARGET_HZ))[:2]
+        margin = abs(abs(known[pair[0]] - TARGET_HZ) - abs(known[pair[1]] - TARGET_HZ)) if len(pair) == 2 else math.inf
+        if margin < TIE_MARGIN:
+            runs = self.many([(other, vmid) for other in pair], tolerance=TIE_TOLERANCE)
+            known |= {other: result["frequency_hz"] for (other, _), result in runs.items()}
+            band = min(pair, key=lambda other: (abs(known[other] - TARGET_HZ), other))
+            margin = abs(abs(known[pair[0]] - TARGET_HZ) - abs(known[pair[1]] - TARGET_HZ))
+        self.band_margin = margin
+        print(f"  band nearest {TARGET_HZ / 1e9:g} GHz: {band}, from bands {sorted(known)}, "
+              f"{margin / 1e6:.2f} MHz nearer than the next", flush=True)
+        return band
+
+    def lock_point(self, band, vmid):
+        """vtune where band runs at TARGET_HZ, by secant from vmid and the window's end on its side."""
+        centre = self.run(band, vmid)
+        side = WINDOW_HIGH if centre["frequency_hz"] < TARGET_HZ else WINDOW_LOW
+        points = [(vmid, centre["frequency_hz"]), (side, self.run(band, side)["frequency_hz"])]
+        vdd = self.setting["vdd"]
+        for attempt in range(LOCK_TRIALS):
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            if f1 == f0:
+                raise ngspice.SimulationError("the oscillator does not tune")
+            vtune = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), 0.2, vdd - 0.2))
+            lock = self.run(band, vtune, name=f"lock{attempt}", tolerance=GATE_TOLERANCE)
+            points.append((vtune, lock["frequency_hz"]))
+            if abs(lock["frequency_hz"] - TARGET_HZ) <= LOCK_TOLERANCE:
+                return vtune, lock
+        raise ngspice.SimulationError(f"no lock point within {LOCK_TOLERANCE / 1e6:.0f} MHz after {LOCK_TRIALS} runs")
+
+
+def cpu_minutes():
+    """CPU minutes of the simulators this process has run."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+
+
+def report(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
 
 def main():
     setting = ngspice.corner()
-    header, netlist, vdd, vcore, folder = (setting[key] for key in ("header", "netlist", "vdd", "vcore", "dir"))
-    print(f"vco bench at {setting['name']}: vdd {vdd} V, vcore {vcore} V, coil Q {setting['coil_q']:g}", flush=True)
+    print(f"vco bench at {setting['name']}: vdd {setting['vdd']} V, vcore {setting['vcore']} V, "
+          f"coil Q {setting['coil_q']:g}", flush=True)
     bench = Bench(setting)
-    figures = {}
+    vmid = bench.bias()["v(vmid)"]
 
-    # bias block at its operating point
-    bias = bias_point(header, netlist, vdd, vcore, folder)
-    vmid, bench.vbias_var = bias["v(vmid)"], bias["v(vbias_var)"]
-    if not 0.6 < vmid < 1.1:
-        raise ngspice.SimulationError(f"vmid is {vmid:.3f} V: the bias block has not started")
-    replicas = bias["i_fixed"] + bias["i_cell"]
-    print(f"  bias: vmid {vmid:.4f} V, vbias_var {bench.vbias_var:.4f} V, vset {bias['v(vset)']:.4f} V, "
-          f"replicas {bias['i_fixed'] * 1e6:.1f} and {bias['i_cell'] * 1e6:.1f} uA", flush=True)
-    figures |= {"vmid_v": vmid, "vbias_var_v": bench.vbias_var, "gate_offset_v": bench.vbias_var - vmid,
-                "fixed_bias_ua": bias["i_fixed"] * 1e6, "cell_bias_ua": bias["i_cell"] * 1e6}
+    # Leave out the divider's converters, which load only its outputs and cost a fifth of each run
+    bench.converters = False
 
-    # Gm search at the middle band with vctrl clamped at vmid
-    print(f"  Gm search at band {SEARCH_BAND}", flush=True)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        searched = dict(zip(SEARCH_CODES, pool.map(lambda code: bench.run(SEARCH_BAND, vmid, code), SEARCH_CODES)))
-    peaks = {code: result["amplitude_v"] for code, result in searched.items()}
-    bench.gm_code, reached = search_code(peaks)
-    chosen = searched[bench.gm_code]
-    cells = bin(bench.gm_code).count("1")
-    print(f"  Gm search stops at code {bench.gm_code:04b}: " + ", ".join(
-          f"{code:04b} {peak * 1e3:.0f} mV" for code, peak in peaks.items()), flush=True)
-    tail = chosen["supply_a"] - replicas
-    figures |= {"gm_code_search": bench.gm_code, "gm_cells": cells, "gm_spare_cells": 4 - cells,
-                "gm_search_met": int(reached)}
-    figures |= {f"gm_peak_c{code}_mv": peak * 1e3 for code, peak in peaks.items()}
-    figures |= {"search_amplitude_mv": chosen["amplitude_v"] * 1e3, "search_tail_ma": tail * 1e3,
-                "rp_oscillating_ohm": math.pi * chosen["amplitude_v"] / (2 * tail)}
+    # Find the Gm code that the bands run at
+    bench.search(vmid, every=False)
 
-    # every band at the window's ends and middle
+    # Run every band at the window's ends and middle
     window = (WINDOW_LOW, vmid, WINDOW_HIGH)
-    results = bench.many([(band, vtune) for vtune in window for band in range(16)])
-    with open(folder / "tuning.csv", "w") as table:
+    results = {}
+    for vtune in (vmid, WINDOW_LOW, WINDOW_HIGH):
+        results |= bench.sweep(range(16), vtune)
+    with open(setting["dir"] / "tuning.csv", "w") as table:
         table.write("band,vtune_v,frequency_hz,amplitude_v\n")
         for (band, vtune), result in sorted(results.items()):
             table.write(f"{band},{vtune:.4f},{result['frequency_hz']:.6e},{result['amplitude_v']:.4f}\n")
@@ -516,65 +796,17 @@ def main():
     bottom = {band: min(results[band, v]["frequency_hz"] for v in window) for band in range(16)}
     step_max, overlap = band_figures(middle, top, bottom)
 
-    # tuning of the band nearest 4.0 GHz
-    band_4g = min(range(16), key=lambda band: abs(middle[band] - TARGET_HZ))
-    centre = results[band_4g, vmid]
-    kvco_mid = bench.gain(band_4g, vmid)
-
-    # lock point by secant on vtune, from the two sweep points around 4.0 GHz
-    side = WINDOW_HIGH if centre["frequency_hz"] < TARGET_HZ else WINDOW_LOW
-    points = [(vmid, centre["frequency_hz"]), (side, results[band_4g, side]["frequency_hz"])]
-    for attempt in range(LOCK_TRIALS):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise ngspice.SimulationError("the oscillator does not tune")
-        lock_vtune = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), 0.2, vdd - 0.2))
-        lock = bench.run(band_4g, lock_vtune, name=f"lock{attempt}", tolerance=GATE_TOLERANCE)
-        points.append((lock_vtune, lock["frequency_hz"]))
-        if abs(lock["frequency_hz"] - TARGET_HZ) <= LOCK_TOLERANCE:
-            break
-    else:
-        raise ngspice.SimulationError(f"no lock point within {LOCK_TOLERANCE / 1e6:.0f} MHz after {LOCK_TRIALS} runs")
-    kvco_lock = bench.gain(band_4g, lock_vtune)
-    print(f"  lock point: band {band_4g}, vtune {lock_vtune:.4f} V, Kvco {kvco_lock / 1e6:.0f} MHz/V", flush=True)
-
-    # control node capacitance at the lock point, varactor on the bias block
-    print(f"  control node at band {band_4g}", flush=True)
-    c3 = control_capacitance(header, netlist, vdd, folder, lock_vtune, lock["tank_level_v"])
-
-    # gate network noise at the lock point
-    density = gate_noise(header, netlist, vdd, folder, lock_vtune, lock["tank_level_v"])
-
-    # 1 MHz ripple on vdd at the lock point, for the noise budget at typical
-    if setting["name"] in RIPPLE_CORNERS:
-        deviation = ripple(setting, band_4g, lock_vtune, bench.gm_code, lock["gate_preset_v"], bench.vbias_var)
-        figures["ripple_dev_khz_per_mv"] = deviation / RIPPLE_V / 1e3 / 1e3
-
-    figures |= {
+    report({
         "f_low_ghz": min(bottom.values()) / 1e9,
         "f_high_ghz": max(top.values()) / 1e9,
         "overlap_pct": overlap,
         "step_max_mhz": step_max / 1e6,
-        "kvco_mhz_per_v": kvco_mid / 1e6,
-        "tune_down_mhz": (centre["frequency_hz"] - results[band_4g, WINDOW_LOW]["frequency_hz"]) / 1e6,
-        "tune_up_mhz": (results[band_4g, WINDOW_HIGH]["frequency_hz"] - centre["frequency_hz"]) / 1e6,
-        "band_4g": band_4g,
-        "f_4g_ghz": centre["frequency_hz"] / 1e9,
-        "amplitude_mv": centre["amplitude_v"] * 1e3,
+        "gm_code_search": bench.gm_code,
         "amplitude_min_mv": min(result["amplitude_v"] for result in results.values()) * 1e3,
-        "lock_vtune_v": lock_vtune,
-        "kvco_lock_mhz_per_v": kvco_lock / 1e6,
-        "c3_pf": c3 * 1e12,
-        "rp_lock_ohm": math.pi * lock["amplitude_v"] / (2 * (lock["supply_a"] - replicas)),
-        "gate_noise_nv": density * 1e9,
-        "gate_noise_dbc": phase_noise_dbc(kvco_lock, density),
         "gate_residual_max_mv": max(bench.residuals) * 1e3,
-        "core_current_ma": centre["supply_a"] * 1e3,
-        "power_mw": centre["power_w"] * 1e3,
-        "cpu_min": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
-    }
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        "simulations": bench.simulations,
+        "cpu_min": cpu_minutes(),
+    })
 
 
 def ripple(setting, band, vtune, gm_code, gate_preset, vbias_var):

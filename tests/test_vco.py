@@ -126,3 +126,104 @@ def test_phase_noise_bad_input_fails():
         vco.phase_noise_dbc(1e9, 0.0)
     with pytest.raises(waveform.MeasurementError):
         vco.phase_noise_dbc(-1e9, 1e-9)
+
+
+def test_band_choice_settles_on_the_nearer_of_a_bracket():
+    print("band nearest 4 GHz from the two bands around it")
+    known = {0: 4.221e9, 8: 3.846e9, 4: 4.020e9, 5: 3.979e9}
+    assert vco.band_choice(known) == (4, [])
+    known[4] = 4.022e9
+    assert vco.band_choice(known) == (5, [])
+
+
+def test_band_choice_predicts_from_inverse_square():
+    print("band choice asks for the pair where 1/f^2 meets the target")
+    bands = {band: (1 / 4.22e9 ** 2 + band * 1.43e-21) ** -0.5 for band in range(16)}
+    truth = min(bands, key=lambda band: abs(bands[band] - 4e9))
+    band, wanted = vco.band_choice({0: bands[0], 8: bands[8]})
+    assert band is None and truth in wanted and len(wanted) == 2
+    assert vco.band_choice({band: bands[band] for band in [0, 8, *wanted]}) == (truth, [])
+
+
+def test_band_choice_steps_when_the_prediction_misses():
+    print("band choice walks on from a bracket that the fit did not find")
+    known = {0: 4.22e9, 8: 3.85e9, 4: 4.05e9, 5: 4.01e9}
+    band, wanted = vco.band_choice(known)
+    assert band is None and wanted and all(other not in known for other in wanted)
+
+
+def test_band_choice_at_the_range_ends():
+    print("target beyond either end of the range settles on the end band")
+    assert vco.band_choice({0: 3.9e9, 8: 3.6e9}) == (0, [])
+    assert vco.band_choice({8: 4.6e9, 15: 4.3e9}) == (15, [])
+
+
+def test_band_choice_refuses_a_reversed_bank():
+    print("band choice refuses bands whose frequency rises with the code")
+    with pytest.raises(waveform.MeasurementError):
+        vco.band_choice({0: 3.9e9, 8: 4.1e9, 15: 4.05e9})
+    with pytest.raises(waveform.MeasurementError):
+        vco.band_choice({8: 3.9e9})
+
+
+def test_predicted_shift_linear_in_band():
+    print("gates' shift interpolated and extrapolated along the band")
+    shifts = {(0.85, 8, 3): -0.094, (0.85, 9, 3): -0.093}
+    assert vco.predicted_shift(shifts, 10, 0.85, 3) == pytest.approx(-0.092)
+    assert vco.predicted_shift(shifts, 7, 0.85, 3) == pytest.approx(-0.095)
+
+
+def test_predicted_shift_borrows_the_band_trend():
+    print("one band known at a vtune takes the trend of the nearest vtune")
+    shifts = {(0.85, 8, 3): -0.094, (0.85, 7, 3): -0.097, (0.45, 8, 3): -0.086}
+    assert vco.predicted_shift(shifts, 7, 0.45, 3) == pytest.approx(-0.089)
+    assert vco.predicted_shift(shifts, 8, 1.25, 3) == pytest.approx(-0.094)
+    assert vco.predicted_shift({}, 8, 1.25, 3) == 0.0
+    assert vco.predicted_shift({(0.85, 8, 1): -0.068}, 8, 0.85, 3) == pytest.approx(-0.068)
+
+
+def test_operating_point_reads_node_voltages(tmp_path):
+    print("operating point keeps node voltages and drops branch currents")
+    path = tmp_path / "op.txt"
+    path.write_text(" time  vmid  xvco.xcore.tail  vsupply#branch  time\n"
+                    " 0.0  8.5829e-01  2.1e-01  -3.8e-03  0.0\n 5e-16  8.6e-01  2.2e-01  -3.9e-03  5e-16\n")
+    assert vco.operating_point(path) == {"vmid": 0.85829, "xvco.xcore.tail": 0.21}
+    path.write_text("nothing here\n")
+    with pytest.raises(Exception):
+        vco.operating_point(path)
+
+
+def test_predicted_shift_across_codes():
+    print("gates' shift of the next Gm code from the codes before it")
+    shifts = {(0.85, 8, 0): -0.034, (0.85, 8, 1): -0.068}
+    assert vco.predicted_shift(shifts, 8, 0.85, 3) == pytest.approx(-0.085)
+    assert vco.predicted_shift({(0.85, 8, 0): -0.034}, 8, 0.85, 1) == pytest.approx(-0.034)
+
+
+def test_decided_only_outside_the_span():
+    print("an unsettled search peak settles the comparison only when clearly on one side")
+    assert vco.decided(0.501, -0.0409) is False
+    assert vco.decided(0.843, -0.067) is None
+    assert vco.decided(0.950, -0.030) is True
+    assert vco.decided(0.800, 0.0) is None
+
+
+@pytest.mark.parametrize("name", ["oscillator", "ripple"])
+def test_split_benches_load_with_the_shared_helpers(name):
+    print(f"{name} bench loads and reaches the vco bench's helpers")
+    path = Path(__file__).resolve().parents[1] / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert callable(module.main)
+    assert module.vco.Bench.nearest_band and module.vco.Bench.lock_point
+
+
+def test_deck_leaves_out_the_converters_only_when_asked():
+    print("oscillator deck keeps the divider and drops its converters on request")
+    full = vco.deck(1.8, 1.5, 8, 0.85, gate_preset=1.25, guess={"vbias_var": 1.16})
+    bare = vco.deck(1.8, 1.5, 8, 0.85, gate_preset=1.25, guess={"vbias_var": 1.16}, converters=False)
+    assert "xbuf_out" in full and "xbuf_fb" in full
+    assert "xbuf_out" not in bare and "xbuf_fb" not in bare and "xdiv2" in bare
+    carried = vco.deck(1.8, 1.5, 8, 0.85, gate_preset=1.25, operating={"xdiv2.ck_p": 1.2, "xvco.xcore.bank_p3": 0.3})
+    assert "v(xdiv2.ck_p)=1.2" in carried and "bank_p3)=0.3" not in carried
