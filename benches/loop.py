@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import corner as model_corner  # noqa: E402
 from model.fits import FitError  # noqa: E402
-from model.loop import ModelError, phase_step  # noqa: E402
+from model.loop import Loop, ModelError, phase_step  # noqa: E402
 from pll import ngspice, waveform  # noqa: E402
 import vco  # noqa: E402
 
@@ -27,13 +26,17 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDER = 32
 TARGET_HZ = REFERENCE_HZ * DIVIDER
 VMID = 0.85
-VOLTAGE_TOLERANCE = 0.010
+FREQUENCY_TOLERANCE = 1.5e6   # about 2 mV of vtune at the oscillator's gain
+KVCO_GUESS = 0.75e9
+BAND_SPAN = 4
 LOCK_VOLTAGE_TRIALS = 8
 PHASE_STEP = 1e-9
+PLACEMENT_TOLERANCE = 0.02
 STEP_TOLERANCE = 0.1
-PLACEMENT_RUNS = 3
-SPARE_RUN_CORNERS = ("ff_cold",)
-SPARE_SHIFT = 1e-12
+# ngspice cuts trtol from 7 to 1 for the whole deck where XSPICE devices are present. At 7 the
+# 100-cycle run at ss_hot stopped on a time step too small at the first point of a reference
+# ramp; 5 ran every corner at two reference placements 1 ps apart.
+XTRTOL = 5
 STEP = 5e-12
 TRIAL_STOP = 12e-9
 # vtune dips as the oscillation starts and C1 pulls it back over about 30 ns. With the pump
@@ -221,15 +224,12 @@ class Deck:
 
     def simulate(self, name, vectors, stop, cancel=None, **settings):
         body = self.body(stop=stop, **settings)
-        # ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present. xtrtol=7,
-        # as in the amplitude bench, took a third off the steps at tt, but the 100-cycle run at ss_hot
-        # then stopped on a time step too small at a reference edge, so the loop keeps trtol at 1.
-        analysis = f"tran {STEP:g} {stop:g} 0 {STEP:g}"
+        analysis = f"set xtrtol={XTRTOL}\ntran {STEP:g} {stop:g} 0 {STEP:g}"
         return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes, cancel=cancel,
-                           save_only=True)
+                           control="rusage trantime tranpoints", save_only=True)
 
 
-def trial(deck, name, band, gm_code, vtune):
+def trial(deck, name, band, gm_code, vtune, move_gates=True):
     """Oscillator frequency, amplitude and mean vtune with the pump off and the filter preset to vtune.
 
     vtune itself dips by tens of millivolts as the oscillation starts, because the varactor
@@ -238,7 +238,8 @@ def trial(deck, name, band, gm_code, vtune):
 
     Each trial also moves the varactor gates' preset, so that the gates' mean level stays at
     its rest value once the tank swings: the swing would otherwise shift it and the bias
-    resistors would pull it back, moving the frequency by tens of MHz.
+    resistors would pull it back, moving the frequency by tens of MHz. The lock voltage's
+    trials hold it, so that their points lie on one tuning curve.
     """
     vectors = ["v(xpll.outp)", "v(xpll.outn)", "v(xpll.vtune)"] + [f"v({node})" for node in GATES]
     data, _ = deck.simulate(name, vectors, TRIAL_STOP, band=band, gm_code=gm_code, vtune=vtune,
@@ -253,7 +254,8 @@ def trial(deck, name, band, gm_code, vtune):
     if deck.gate_rest is None:
         deck.gate_rest = float(gate[0])
     shift = waveform.average(time_, gate, start, TRIAL_STOP) - deck.gate_rest
-    deck.gate_preset = (deck.gate_rest if deck.gate_preset is None else deck.gate_preset) - shift
+    if move_gates:
+        deck.gate_preset = (deck.gate_rest if deck.gate_preset is None else deck.gate_preset) - shift
     print(f"  band {band:2d} gm {gm_code:2d} vtune {vtune:.4f} V (measured {measured:.4f} V): {frequency / 1e9:.4f} GHz, "
           f"{amplitude * 1e3:.0f} mV peak, gate shift {shift * 1e3:+.0f} mV", flush=True)
     return frequency, amplitude, measured
@@ -273,37 +275,52 @@ def presets(deck):
     else:
         print(f"  every cell on gives {amplitude * 1e3:.0f} mV, under the set value; the amplitude loop would raise the tail", flush=True)
 
-    # Walk the bands toward 4.0 GHz at vmid; a higher code adds capacitance
+    # Predict the band from two trials, since 1/f^2 is close to linear in the bank code; a higher
+    # code adds capacitance
     tried = {band: (frequency, measured)}
-    while True:
-        step = 1 if tried[band][0] > TARGET_HZ else -1
-        if not 0 <= band + step <= 15 or band + step in tried:
+    other = band + (BAND_SPAN if frequency > TARGET_HZ else -BAND_SPAN)
+    frequency, _, measured = trial(deck, f"trial_band{other}", other, gm_code, VMID)
+    tried[other] = (frequency, measured)
+    for _ in range(2):
+        band = predict_band(tried)
+        if band in tried:
             break
-        band += step
         frequency, _, measured = trial(deck, f"trial_band{band}", band, gm_code, VMID)
         tried[band] = (frequency, measured)
-        if (tried[band][0] > TARGET_HZ) != (tried[band - step][0] > TARGET_HZ):
-            break
     band = min(tried, key=lambda code: abs(tried[code][0] - TARGET_HZ))
+    print(f"  band {band} chosen from trials at {sorted(tried)}", flush=True)
 
-    # Secant search on the measured vtune; the lock voltage is where C1 settles, so it is also the preset
+    # Secant search on the measured vtune; the lock voltage is where C1 settles, so it is also the preset.
+    # The search stops on the frequency itself: a stop on the step in vtune passed trials 4 MHz off at
+    # ss_hot where a slope from trials at two gates' presets read several times the oscillator's gain.
     points = [(tried[band][1], tried[band][0])]
-    vtune = VMID + (0.05 if tried[band][0] < TARGET_HZ else -0.05)
+    vtune = VMID + float(np.clip((TARGET_HZ - tried[band][0]) / KVCO_GUESS, -0.2, 0.2))
     for attempt in range(LOCK_VOLTAGE_TRIALS):
-        frequency, _, measured = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune)
+        frequency, _, measured = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune, move_gates=False)
+        if abs(frequency - TARGET_HZ) < FREQUENCY_TOLERANCE:
+            return gm_code, band, measured
         points.append((measured, frequency))
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0 or v1 == v0:
             raise ngspice.SimulationError("the oscillator does not tune")
         estimate = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        if abs(estimate - v1) < 0.2 * VOLTAGE_TOLERANCE:
-            return gm_code, band, v1
 
         # Aim the next trial so that its measured vtune lands on the estimate. vtune sits below its
         # preset through the trial window, by 19 mV at ss_hot, and a trial preset at the estimate
         # itself never converged there. The lock voltage returned is the measured one, where C1 settles.
         vtune = float(np.clip(estimate + (vtune - v1), 0.2, deck.corner["vdd"] - 0.2))
-    raise ngspice.SimulationError(f"no lock voltage within {VOLTAGE_TOLERANCE * 1e3:.0f} mV after {LOCK_VOLTAGE_TRIALS} trials")
+    raise ngspice.SimulationError(f"no trial within {FREQUENCY_TOLERANCE / 1e6:.1f} MHz of "
+                                  f"{TARGET_HZ / 1e9:.1f} GHz after {LOCK_VOLTAGE_TRIALS} trials")
+
+
+def predict_band(tried):
+    """Bank code nearest 4.0 GHz from a line through 1/f^2 of the two trials nearest it."""
+    nearest = sorted(tried, key=lambda code: abs(tried[code][0] - TARGET_HZ))[:2]
+    (c0, c1), (f0, f1) = nearest, [tried[code][0] for code in nearest]
+    slope = (f1 ** -2 - f0 ** -2) / (c1 - c0)
+    if slope <= 0:
+        raise ngspice.SimulationError(f"the bands do not tune: {f0 / 1e9:.4f} GHz at code {c0}, {f1 / 1e9:.4f} GHz at {c1}")
+    return int(np.clip(round(c0 + (TARGET_HZ ** -2 - f0 ** -2) / slope), 0, 15))
 
 
 def regulated_vcore(corner):
@@ -331,7 +348,7 @@ def regulated_vcore(corner):
     return float(found.group(1))
 
 
-def run(cut, cycles):
+def run(cut, cycles, preset_offset=0.0):
     corner = ngspice.corner()
     label = "development run, behavioural from " + cut + ", not signed off" if cut else "whole loop on transistors"
     print(f"loop bench at {corner['name']}: {label}", flush=True)
@@ -349,14 +366,17 @@ def run(cut, cycles):
         print(f"  model blocks on the regulated vcore, {supplied['vcore']:.4f} V", flush=True)
         blocks = pool.submit(model_corner.characterise, supplied, every_temperature=False)
     try:
-        return loop_and_model(deck, corner, cut, cycles, blocks)
+        return loop_and_model(deck, corner, cut, cycles, blocks, preset_offset)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def loop_and_model(deck, corner, cut, cycles, blocks):
+def loop_and_model(deck, corner, cut, cycles, blocks, preset_offset):
     gm_code, band, vtune = presets(deck)
     print(f"  presets: gm code {gm_code}, band {band}, vtune {vtune:.4f} V", flush=True)
+    if preset_offset:
+        vtune += preset_offset
+        print(f"  vtune preset moved by {preset_offset * 1e3:+.1f} mV to {vtune:.4f} V", flush=True)
 
     # Find the divider's edges with the pump off, then place the reference 1 ns ahead of them
     data, _ = deck.simulate("preset", ["v(fdiv)"], PRESET_STOP, band=band, gm_code=gm_code, vtune=vtune,
@@ -367,74 +387,26 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
         raise ngspice.SimulationError("the divider gave fewer than two edges in the preset run")
     timing = placement(edges[0] - PHASE_STEP, cycles)
 
-    # Move the reference by what the loop deck's own first cycle shows. The pump's start and
-    # the extra reference pulse move the first divider edge against the preset run's (by 0.5 ns
-    # at ss_hot), so the first cycle is run again in the loop's deck until its error is the step.
-    # The whole run starts beside each of these runs, since it shares their deck and settings
-    # up to its own stop, and it is kept once the first cycle shows the step.
+    # The whole run checks its own first cycle. The pump's start and the extra reference pulse can
+    # move the first divider edge against the preset run's, so a first error off the step by more
+    # than 2% moves the reference by that much and runs the whole deck once more.
     vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "v(xpll.vcore)"]
     settings = {"band": band, "gm_code": gm_code, "vtune": vtune}
-    whole = None
-    with ThreadPoolExecutor(max_workers=2) as runner:
-        for attempt in range(PLACEMENT_RUNS):
-            cancel = threading.Event()
-            started = time.time()
-            whole = runner.submit(deck.simulate, "loop", vectors, timing["stop"], cancel=cancel,
+    for attempt in range(2):
+        print(f"  reference edge at {timing['first'] * 1e9:.3f} ns, pump enabled at {timing['enable_at'] * 1e9:.3f} ns, "
+              f"stop {timing['stop'] * 1e9:.1f} ns", flush=True)
+        started = time.time()
+        data, log = deck.simulate("loop" if attempt == 0 else "loop_placed", vectors, timing["stop"],
                                   ref_delay=timing["ref_delay"], enable_at=timing["enable_at"], **settings)
-            try:
-                first_error = first_cycle(deck, f"placement{attempt}", band, gm_code, vtune, timing)
-            except BaseException:
-                cancel.set()
-                raise
-            print(f"  placement run {attempt}: first error {first_error * 1e12:.0f} ps", flush=True)
-            if abs(first_error - PHASE_STEP) < 0.02 * PHASE_STEP:
-                break
-            cancel.set()
-            try:
-                whole.result()
-            except ngspice.SimulationError as error:
-                # cancelled, or failed with the reference in the wrong place; it is run again either way
-                print(f"  whole run stopped, the reference moves ({error})", flush=True)
-            whole = None
-            timing = placement(timing["first"] - (PHASE_STEP - first_error), cycles)
-        ref_delay, enable_at, stop = timing["ref_delay"], timing["enable_at"], timing["stop"]
-        print(f"  reference edge at {timing['first'] * 1e9:.3f} ns, pump enabled at {enable_at * 1e9:.3f} ns, "
-              f"stop {stop * 1e9:.1f} ns", flush=True)
-
-        # Whole run, started afresh only if no placement run showed the step
-        if whole is None:
-            started = time.time()
-            whole = runner.submit(deck.simulate, "loop", vectors, stop, ref_delay=ref_delay, enable_at=enable_at, **settings)
-
-        # At ff_cold a spare whole run goes beside it with the reference 1 ps later. In the clean-clone
-        # CI run of 533a7dd the whole run there stopped on a time step too small at 754 ns, in the
-        # bandgap's PNP, where a hand run whose reference was 25 fs away had ended; the spare is kept
-        # only if the whole run fails, and is stopped once the whole run has ended.
-        spare, spare_cancel, spare_used = None, threading.Event(), 0
-        if corner["name"] in SPARE_RUN_CORNERS:
-            spare = runner.submit(deck.simulate, "loop_spare", vectors, stop + SPARE_SHIFT, cancel=spare_cancel,
-                                  ref_delay=ref_delay + SPARE_SHIFT, enable_at=enable_at + SPARE_SHIFT, **settings)
-        try:
-            data, log = whole.result()
-        except ngspice.SimulationError as error:
-            if spare is None:
-                raise
-            print(f"  whole run failed ({error}); the spare run, with the reference {SPARE_SHIFT * 1e12:.0f} ps "
-                  f"later, is kept", flush=True)
-            data, log = spare.result()
-            enable_at += SPARE_SHIFT
-            spare_used = 1
-        else:
-            spare_cancel.set()
+        errors, reference = step_errors(data, corner["vdd"] / 2, timing["enable_at"], cycles)
+        print(f"  whole run {attempt}: first error {errors[0] * 1e12:.1f} ps", flush=True)
+        if abs(errors[0] - PHASE_STEP) < PLACEMENT_TOLERANCE * PHASE_STEP:
+            break
+        timing = placement(timing["first"] - (PHASE_STEP - errors[0]), cycles)
+    enable_at = timing["enable_at"]
     wall = time.time() - started
     time_ = data["time"]
     threshold = corner["vdd"] / 2
-    reference = waveform.crossings(time_, data["v(ref_in)"], threshold, "rise")
-    reference = reference[reference > enable_at][:cycles]
-    if reference.size < cycles:
-        raise ngspice.SimulationError(f"only {reference.size} reference edges after the pump was enabled")
-    feedback = waveform.crossings(time_, data["v(fdiv)"], threshold, "rise")
-    errors = waveform.phase_errors(reference, feedback)
     last = slice(cycles - 10, cycles)
     worst = waveform.worst_magnitude(errors[last])
     samples = np.interp(reference[last] + PERIOD / 2, time_, data["v(locked)"])
@@ -464,7 +436,8 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
     print(f"steps = {time_.size}")
     print(f"transistors = {transistors(deck_text(deck))}")
     print(f"wall_min = {wall / 60:.2f}")
-    print(f"spare_run_used = {spare_used}")
+    print(f"whole_cpu_min = {analysis_seconds(log) / 60:.2f}")
+    print(f"whole_runs = {attempt + 1}")
     first_error = errors[0]
     print(f"first_error_ps = {first_error * 1e12:.1f}")
 
@@ -475,8 +448,13 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
 
     # The model's own 1 ns step from the blocks measured at this corner, on the same band
     if cut is None:
+        # Start the model as far from its own lock voltage as the transistors' preset lay from
+        # theirs, so that the comparison does not turn on where the preset search stopped
         params, _, _ = blocks.result()
-        modelled = phase_step(params, corner["temp"], PHASE_STEP, cycles, band=band)
+        model_lock = Loop(params).lock_voltage(band, corner["temp"])
+        modelled = phase_step(params, corner["temp"], PHASE_STEP, cycles, band=band, vtune=model_lock + vtune - settled)
+        print(f"  model preset {model_lock + vtune - settled:.4f} V, {(vtune - settled) * 1e3:+.1f} mV from its lock voltage",
+              flush=True)
         difference = model_difference(modelled, errors, PHASE_STEP)
         np.savetxt(corner["dir"] / "model_cycles.csv", np.column_stack([np.arange(cycles), errors, modelled]),
                    delimiter=",", header="cycle,transistor_error_s,model_error_s", comments="", fmt=["%d", "%.6e", "%.6e"])
@@ -488,25 +466,29 @@ def loop_and_model(deck, corner, cut, cycles, blocks):
     return 0
 
 
+def step_errors(data, threshold, enable_at, cycles):
+    """Phase errors of the reference cycles after the pump's start, and those reference edges."""
+    reference = waveform.crossings(data["time"], data["v(ref_in)"], threshold, "rise")
+    reference = reference[reference > enable_at][:cycles]
+    if reference.size < cycles:
+        raise ngspice.SimulationError(f"only {reference.size} reference edges after the pump was enabled")
+    feedback = waveform.crossings(data["time"], data["v(fdiv)"], threshold, "rise")
+    return waveform.phase_errors(reference, feedback), reference
+
+
+def analysis_seconds(log):
+    """CPU seconds of a transient, from the rusage line of its log."""
+    found = re.search(rf"(?m)^Transient analysis time = ({ngspice.NUMBER.pattern})", log)
+    if not found:
+        raise ngspice.SimulationError("the whole run's log holds no transient analysis time")
+    return float(found.group(1))
+
+
 def placement(first, cycles):
     """Reference delay, pump enable and stop for a first reference edge at first."""
     ref_delay = first - 25e-12 - np.floor((first - 25e-12) / PERIOD) * PERIOD
     return {"first": first, "ref_delay": ref_delay, "enable_at": first - PERIOD / 2,
             "stop": first + cycles * PERIOD + 0.5e-9}
-
-
-def first_cycle(deck, name, band, gm_code, vtune, timing):
-    """Phase error of the first reference cycle in the loop's own deck."""
-    stop = timing["first"] + PHASE_STEP + 2e-9
-    data, _ = deck.simulate(name, ["v(ref_in)", "v(fdiv)"], stop, band=band, gm_code=gm_code, vtune=vtune,
-                            ref_delay=timing["ref_delay"], enable_at=timing["enable_at"])
-    threshold = deck.corner["vdd"] / 2
-    reference = waveform.crossings(data["time"], data["v(ref_in)"], threshold, "rise")
-    reference = reference[reference > timing["enable_at"]][:1]
-    feedback = waveform.crossings(data["time"], data["v(fdiv)"], threshold, "rise")
-    if reference.size == 0 or feedback.size == 0:
-        raise ngspice.SimulationError(f"{name}: no reference or divider edge after the pump's start")
-    return float(waveform.phase_errors(reference, feedback)[0])
 
 
 def model_difference(model, transistors, step):
@@ -543,9 +525,11 @@ def main():
     parser = argparse.ArgumentParser(description="closed-loop bench of alktankclock")
     parser.add_argument("--behavioural-from", choices=CUTS, help="development run: blocks from this one on are behavioural")
     parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--preset-offset-mv", type=float, default=0.0,
+                        help="move the vtune preset of the loop's runs from the lock voltage found, to test the rows' dependence on it")
     args = parser.parse_args()
     try:
-        raise SystemExit(run(args.behavioural_from, args.cycles))
+        raise SystemExit(run(args.behavioural_from, args.cycles, args.preset_offset_mv * 1e-3))
     except (ngspice.SimulationError, waveform.MeasurementError, FitError, ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         raise SystemExit(1)

@@ -35,7 +35,7 @@ def corner():
         raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
 
 
-STOPPED = re.compile(r"(?im)^\s*\d+: condition met: stop\s+when\s+(.*?)\s*$")
+STOPPED = re.compile(r"(?im)^\s*\d+\s*: condition met: stop\s+when\s+(.*?)\s*$")
 INTERRUPTED = re.compile(r"(?im)^tran simulation interrupted\s*$")
 
 

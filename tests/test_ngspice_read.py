@@ -145,3 +145,8 @@ def test_a_second_interruption_stays_an_error():
 def test_a_stop_on_another_condition_raises():
     with pytest.raises(SimulationError):
         stopped_as_asked(STOPPED_LOG, "v(finished) > 0.9")
+
+
+def test_a_stop_numbered_with_a_space_is_read():
+    log = STOPPED_LOG.replace("21: condition met", "1 : condition met")
+    assert not ERROR.search(stopped_as_asked(log, "v(finished) > 1.71"))

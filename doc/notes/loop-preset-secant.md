@@ -6,4 +6,29 @@ The cause is the secant search's stopping rule. It stops when the next estimate 
 
 The side-by-side trials were taken out after that run, and the trials again run one after another, each moving the gates' preset for the next. With them the presets came back to those of 428f455: 0.8294 V at ss_hot (against 0.8296 V then), 0.8131 V at tt and 0.8103 V at ff_cold, from runs of `benches/loop.py --cycles 12` by hand on the final tree with the corner netlists of 03a04d3's run. The settled vctrl at ss_hot read 0.8246 and 0.8247 V in the two clean-clone runs, so the preset is expected near 4.8 mV from it again; no 100-cycle run was made on the final tree.
 
-The stopping rule is still weak, and a different sequence of trials can fool it again. The fix for the next change to the bench is to stop on the frequency as well: the last trial within about 1.5 MHz of 4.0 GHz (2 mV at the measured gain), with the slope taken from trials at one gates' preset.
+## Frequency stop and the model's start
+
+The search now stops on the frequency: the lock voltage is the measured vtune of the first trial within 1.5 MHz of 4.0 GHz (about 2 mV at the oscillator's gain). The gates' preset moves with the Gm and band trials and is held through the lock voltage's trials, so their points lie on one tuning curve and the slope between them is the oscillator's own. The band comes from two trials at vmid, code 8 and code 4 or 12, and a line through 1/f² against the code, with at most two more trials where the line points to a band not yet run. In the runs of this change (`signoff sim signoff/alktankclock.toml loop --corner tt,ss_hot,ff_cold -j 3`, schematic) that gave the following.
+
+| Corner | Trials (Gm, band, lock voltage) | Band | Last trial | Preset (V) | Settled vctrl (V) |
+|---|---|---|---|---|---|
+| tt | 3, 1, 3 | 4 | 4.0002 GHz | 0.8172 | 0.8173 |
+| ss_hot | 4, 2, 2 | 6 | 4.0010 GHz | 0.8356 | 0.8269 |
+| ff_cold | 2, 3, 2 | 1 | 4.0000 GHz | 0.8119 | 0.8183 |
+
+The states are those of the earlier walk (band 6 at ss_hot, band 1 at ff_cold), where ff_cold's walk had taken eight band trials. A second ss_hot run gave the same trials to the last digit, so the search is repeatable on one machine.
+
+The model's step now starts as far from its own lock voltage as the transistors' preset lay from their settled vctrl, rather than at its lock voltage, so that both carry the same start error.
+
+## Presets 10 mV apart at ss_hot
+
+The bench takes `--preset-offset-mv`, which moves the whole run's preset (and the preset run that places the reference) from the lock voltage found. Two runs at ss_hot, the bench's own and one by hand with `--preset-offset-mv -10` in the corner's environment, both on the same trials and the same model parameters:
+
+| Preset (V) | From settled vctrl (mV) | Lock (ps) | model_agreement (%) | Power (mW) |
+|---|---|---|---|---|
+| 0.8356 | +8.7 | 19.081 | 8.04 | 16.476 |
+| 0.8256 | -2.5 | 12.607 | 4.95 | 16.476 |
+
+The review's test is not met. The rows over cycles 90 to 99 still read the slow tail of the start error at ss_hot (the transistors' error falls from -16.1 to -12.6 ps over cycles 80 to 90 with the closer preset), at about 0.65 ps and 0.3 points of model_agreement a millivolt. Started at its own lock voltage, the model read 11.24 and 6.38% against the same two runs, so the model's start narrows that spread from 4.9 to 3.1 points but does not remove it.
+
+The frequency stop bounds the search's scatter to about 2 mV, so two machines should now read ss_hot's lock within about 1.3 ps of each other. It does not remove the larger part of the start error, which is systematic: at ss_hot the trials' lock voltage lies 8.7 mV above where the loop settles, at ff_cold 6.5 mV below, and at tt within 0.1 mV. The 12 ns trials see the gates and the regulated vcore before they settle, which is the likeliest cause and was not tested. A fix is to correct the preset from the frequency that the 100 ns preset run shows after vtune has recovered, or to find and remove that bias in the trials.
