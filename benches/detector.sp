@@ -72,42 +72,141 @@ rp_h42 sp_h42 p_h42 50
 rn_h42 sn_h42 n_h42 50
 ib_h42 vdd ib_h42 10u
 xh42 p_h42 n_h42 ct 0 vset peak_h42 ref_h42 chk_h42 cmp_h42 ib_h42 vdd 0 peak_detector
-* run until the shift loop has settled from the start of the swing
-.tran 5p 300n 0 5p
 
-* average the last 50 ns
-.meas tran vset_v avg v(vset) from=250n to=300n
-.meas tran peak_v avg v(peak_a40) from=250n to=300n
-.meas tran reference_v avg v(ref_a40) from=250n to=300n
-.meas tran check_v avg v(chk_a40) from=250n to=300n
-.meas tran d38 avg par('v(peak_a38)-v(ref_a38)') from=250n to=300n
-.meas tran d40 avg par('v(peak_a40)-v(ref_a40)') from=250n to=300n
-.meas tran d42 avg par('v(peak_a42)-v(ref_a42)') from=250n to=300n
-.meas tran h38 avg par('v(peak_h38)-v(ref_h38)') from=250n to=300n
-.meas tran h40 avg par('v(peak_h40)-v(ref_h40)') from=250n to=300n
-.meas tran h42 avg par('v(peak_h42)-v(ref_h42)') from=250n to=300n
-.meas tran e34 avg par('v(peak_a34)-v(chk_a34)') from=250n to=300n
-.meas tran e36 avg par('v(peak_a36)-v(chk_a36)') from=250n to=300n
-.meas tran e38 avg par('v(peak_a38)-v(chk_a38)') from=250n to=300n
-.meas tran select_low avg par('v(cmp_a40)-v(ref_a40)') from=250n to=300n
-.meas tran select_high avg par('v(cmp_a36)-v(chk_a36)') from=250n to=300n
-.meas tran ripple pp v(peak_a40) from=290n to=300n
+* settling presets
+* Every detector starts its measured run with peak, trough and shift at their settled levels,
+* so that the operating point puts the references and the shift amplifier where the swing holds
+* them. From the plain operating point the references slew down for about 100 ns, and the step
+* in gref kicks the shift amplifier, whose loop takes about a microsecond to recover.
+.param peak_ic_a34=0 trough_ic_a34=0 shift_ic_a34=0
+.param peak_ic_a36=0 trough_ic_a36=0 shift_ic_a36=0
+.param peak_ic_a38=0 trough_ic_a38=0 shift_ic_a38=0
+.param peak_ic_a40=0 trough_ic_a40=0 shift_ic_a40=0
+.param peak_ic_a42=0 trough_ic_a42=0 shift_ic_a42=0
+.param peak_ic_h38=0 trough_ic_h38=0 shift_ic_h38=0
+.param peak_ic_h40=0 trough_ic_h40=0 shift_ic_h40=0
+.param peak_ic_h42=0 trough_ic_h42=0 shift_ic_h42=0
+.ic v(peak_a34)={peak_ic_a34} v(xa34.trough)={trough_ic_a34} v(xa34.shift)={shift_ic_a34}
+.ic v(peak_a36)={peak_ic_a36} v(xa36.trough)={trough_ic_a36} v(xa36.shift)={shift_ic_a36}
+.ic v(peak_a38)={peak_ic_a38} v(xa38.trough)={trough_ic_a38} v(xa38.shift)={shift_ic_a38}
+.ic v(peak_a40)={peak_ic_a40} v(xa40.trough)={trough_ic_a40} v(xa40.shift)={shift_ic_a40}
+.ic v(peak_a42)={peak_ic_a42} v(xa42.trough)={trough_ic_a42} v(xa42.shift)={shift_ic_a42}
+.ic v(peak_h38)={peak_ic_h38} v(xh38.trough)={trough_ic_h38} v(xh38.shift)={shift_ic_h38}
+.ic v(peak_h40)={peak_ic_h40} v(xh40.trough)={trough_ic_h40} v(xh40.shift)={shift_ic_h40}
+.ic v(peak_h42)={peak_ic_h42} v(xh42.trough)={trough_ic_h42} v(xh42.shift)={shift_ic_h42}
+
+.control
+set num_threads=1
+save v(vset) v(peak_a34) v(peak_a36) v(peak_a38) v(peak_a40) v(peak_a42) v(peak_h38) v(peak_h40)
++ v(peak_h42) v(ref_a38) v(ref_a40) v(ref_a42) v(ref_h38) v(ref_h40) v(ref_h42) v(chk_a34) v(chk_a36)
++ v(chk_a38) v(chk_a40) v(cmp_a36) v(cmp_a40) v(xa34.trough) v(xa36.trough) v(xa38.trough)
++ v(xa40.trough) v(xa42.trough) v(xh38.trough) v(xh40.trough) v(xh42.trough) v(xa34.shift)
++ v(xa36.shift) v(xa38.shift) v(xa40.shift) v(xa42.shift) v(xh38.shift) v(xh40.shift) v(xh42.shift)
+
+* presets from the operating point
+op
+foreach name a34 a36 a38 a40 a42 h38 h40 h42
+  let level = v(peak_$name)
+  alterparam peak_ic_$name = $&level
+  let level = v(x{$name}.trough)
+  alterparam trough_ic_$name = $&level
+  let level = v(x{$name}.shift)
+  alterparam shift_ic_$name = $&level
+end
+reset
+
+* extrapolate the settling from 36 ns of swing, then from 24 ns more
+* Each hold node nears its level about exponentially, so three samples a third of a run apart give
+* the level by Aitken's rule. peak and trough are sampled at the sine's zero crossing, where a run
+* starts, and shift, which follows the trough's ripple, is averaged over the cycle before. An
+* approach that does not converge steadily keeps its last sample, and the divisor is kept off zero
+* in that case because ngspice stops on a division by zero.
+define settled(x0, x1, x2) x2 + ((x1 - x0)*(x2 - x1) gt 0)*(abs(x2 - x1) lt 0.9*abs(x1 - x0))*(x2 - x1)^2/((x1 - x0) - (x2 - x1) + 1 - ((x1 - x0)*(x2 - x1) gt 0)*(abs(x2 - x1) lt 0.9*abs(x1 - x0)))
+foreach stop 36n 24n
+  tran 5p $stop 0 5p
+
+  * sample on a uniform 5 ps grid
+  linearize
+  let last = length(time) - 1
+  let third = floor(last/3 + 0.5)
+  foreach name a34 a36 a38 a40 a42 h38 h40 h42
+    let wave = v(peak_$name)
+    let level = settled(wave[last - 2*third], wave[last - third], wave[last])
+    alterparam peak_ic_$name = $&level
+    let wave = v(x{$name}.trough)
+    let level = settled(wave[last - 2*third], wave[last - third], wave[last])
+    alterparam trough_ic_$name = $&level
+    let wave = v(x{$name}.shift)
+    let level = settled(mean(wave[last - 2*third - 49, last - 2*third]), mean(wave[last - third - 49, last - third]), mean(wave[last - 49, last]))
+    alterparam shift_ic_$name = $&level
+  end
+  reset
+end
+
+* run from the presets and average the last 20 ns
+tran 5p 30n 0 5p
+
+meas tran vset_v avg v(vset) from=10n to=30n
+meas tran peak_v avg v(peak_a40) from=10n to=30n
+meas tran reference_v avg v(ref_a40) from=10n to=30n
+meas tran check_v avg v(chk_a40) from=10n to=30n
+let d38_wave = v(peak_a38) - v(ref_a38)
+meas tran d38 avg d38_wave from=10n to=30n
+let d40_wave = v(peak_a40) - v(ref_a40)
+meas tran d40 avg d40_wave from=10n to=30n
+let d42_wave = v(peak_a42) - v(ref_a42)
+meas tran d42 avg d42_wave from=10n to=30n
+let h38_wave = v(peak_h38) - v(ref_h38)
+meas tran h38 avg h38_wave from=10n to=30n
+let h40_wave = v(peak_h40) - v(ref_h40)
+meas tran h40 avg h40_wave from=10n to=30n
+let h42_wave = v(peak_h42) - v(ref_h42)
+meas tran h42 avg h42_wave from=10n to=30n
+let e34_wave = v(peak_a34) - v(chk_a34)
+meas tran e34 avg e34_wave from=10n to=30n
+let e36_wave = v(peak_a36) - v(chk_a36)
+meas tran e36 avg e36_wave from=10n to=30n
+let e38_wave = v(peak_a38) - v(chk_a38)
+meas tran e38 avg e38_wave from=10n to=30n
+let select_low_wave = v(cmp_a40) - v(ref_a40)
+meas tran select_low avg select_low_wave from=10n to=30n
+let select_high_wave = v(cmp_a36) - v(chk_a36)
+meas tran select_high avg select_high_wave from=10n to=30n
+meas tran ripple pp v(peak_a40) from=20n to=30n
 
 * interpolate the balance amplitudes
-.meas tran balance param='d40 > 0 ? 0.38 - 0.02*d38/(d40 - d38) : 0.40 - 0.02*d40/(d42 - d40)'
-.meas tran balance_harmonic param='h40 > 0 ? 0.38 - 0.02*h38/(h40 - h38) : 0.40 - 0.02*h40/(h42 - h40)'
-.meas tran balance_check param='e36 > 0 ? 0.34 - 0.02*e34/(e36 - e34) : 0.36 - 0.02*e36/(e38 - e36)'
-.meas tran difference_mv param='1000*d40'
-.meas tran tracking_pct param='100*balance/vset_v - 100'
-.meas tran harmonic_shift_pct param='100*balance_harmonic/balance - 100'
-.meas tran check_pct param='100*balance_check/(0.9*vset_v) - 100'
-.meas tran check_below param='balance_check < balance'
-.meas tran select_mv param='1000*max(abs(select_low), abs(select_high))'
-.meas tran ripple_mv param='1000*ripple'
+let above = d40 gt 0
+let balance = above*(0.38 - 0.02*d38/(d40 - d38)) + (1 - above)*(0.40 - 0.02*d40/(d42 - d40))
+let above = h40 gt 0
+let balance_harmonic = above*(0.38 - 0.02*h38/(h40 - h38)) + (1 - above)*(0.40 - 0.02*h40/(h42 - h40))
+let above = e36 gt 0
+let balance_check = above*(0.34 - 0.02*e34/(e36 - e34)) + (1 - above)*(0.36 - 0.02*e36/(e38 - e36))
+let difference_mv = 1000*d40
+let tracking_pct = 100*balance/vset_v - 100
+let harmonic_shift_pct = 100*balance_harmonic/balance - 100
+let check_pct = 100*balance_check/(0.9*vset_v) - 100
+let check_below = balance_check lt balance
+let select_mv = 1000*max(abs(select_low), abs(select_high))
+let ripple_mv = 1000*ripple
 
 * gain and offset sensitivity
 * gain is peak - reference per volt of differential amplitude; a 1 mV offset between a
 * follower and its replica moves the balance by offset_pct_per_mv.
-.meas tran gain_v_per_v param='(d42 - d38)/0.08'
-.meas tran offset_pct_per_mv param='0.1/((d42 - d38)/0.04)/vset_v'
+let gain_v_per_v = (d42 - d38)/0.08
+let offset_pct_per_mv = 0.1/((d42 - d38)/0.04)/vset_v
+
+* report the figures
+echo "balance = $&balance"
+echo "balance_harmonic = $&balance_harmonic"
+echo "balance_check = $&balance_check"
+echo "difference_mv = $&difference_mv"
+echo "tracking_pct = $&tracking_pct"
+echo "harmonic_shift_pct = $&harmonic_shift_pct"
+echo "check_pct = $&check_pct"
+echo "check_below = $&check_below"
+echo "select_mv = $&select_mv"
+echo "ripple_mv = $&ripple_mv"
+echo "gain_v_per_v = $&gain_v_per_v"
+echo "offset_pct_per_mv = $&offset_pct_per_mv"
+.endc
 .end
