@@ -184,7 +184,7 @@ To rerun one bench while you design, use `signoff sim signoff/alktankclock.toml 
 
 `make flow` runs the logic's OpenROAD flow into `build/flow`. `make plots RUN=SPEC_FOLDER` redraws every plot of the datasheet from one whole run's spec folder, and `make datasheet RUN=SPEC_FOLDER RUN_NAME="..."` regenerates the datasheet's table of rows from it (`doc/datasheet.md`).
 
-`make crossings` runs each block's shortest bench at the four corner crossings outside CI (`benches/crossings.toml`), and `python3 benches/crossings_report.py VALUES_CSV doc/crossings.md` writes the record from that run's `values.csv`. `make noise-plot` redraws the phase-noise plot from a typical-corner model run, `make tuning-plot` the tuning curves from a typical-corner vco run, and `make layout-plot` the picture of the drawn core.
+`make crossings` runs each block's shortest bench at the four corner crossings outside CI (`benches/crossings.toml`), and `python3 benches/crossings_report.py VALUES_CSV doc/crossings.md` writes the record from that run's `values.csv`. `make noise-plot` redraws the phase-noise plot from a typical-corner noise run, `make tuning-plot` the tuning curves from a typical-corner vco run, and `make layout-plot` the picture of the drawn core.
 
 ## The drawn core
 
@@ -236,7 +236,7 @@ The first run missed the slow corner by 0.61 ns in `band_search`, through the Gr
 
 ## The loop bench
 
-`benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with the 2.8 mA search core (the Gm search's rule), the band nearest 4.0 GHz at vmid, and the lock voltage by a secant search on the vtune measured in each run. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings: each trial moves the gates' preset against the shift of their mean that it showed. The deck starts from the bias block's own operating point, which the whole deck does not find from the default guess at ff_cold. A 100 ns run finds the divider's edges, and the loop deck's own first cycle is rerun (up to three times) until the reference leads the first divider edge by the 1 ns step. The whole run starts beside each of these first-cycle runs, since it is the same deck with a later stop, and is kept once its first cycle shows the step; otherwise it is stopped and started again with the reference moved. The bench fails when the first cycle's error is not within 10% of the step, and prints it (`first_error_ps`). One extra reference pulse before the pump starts sets the PFD's pairing, and the pump starts 80 ns into the run, after vtune has recovered from the oscillation's start.
+`benches/loop.py` first finds the calibration state with 12 ns runs of the whole deck with the pump off and the filter preset: the smallest Gm code that gives at least 800 mV differential peak with the 2.8 mA search core (the Gm search's rule), the band nearest 4.0 GHz from two trials at vmid and a line through 1/f² against the bank code, and the lock voltage by a secant search on the vtune measured in each run, which stops when a trial lies within 1.5 MHz of 4.0 GHz. C1, vctrl and vtune are preset to that voltage, and the varactor's gates to the level that keeps their mean at rest once the tank swings; the gates' preset is held through the secant's trials. The deck starts from the bias block's own operating point, which the whole deck does not find from the default guess at ff_cold. A 100 ns run finds the divider's edges. The whole run checks its own first cycle: when the reference does not lead the first divider edge by the 1 ns step within 2%, the reference is moved and the whole deck runs once more (`whole_runs`), and the bench fails when the error is not within 10% of the step (`first_error_ps`). The loop's decks run at `xtrtol=5`, since ngspice otherwise cuts trtol to 1 for the whole deck because of the co-simulated lock detector (`doc/notes/loop-xtrtol.md`). One extra reference pulse before the pump starts sets the PFD's pairing, and the pump starts 80 ns into the run, after vtune has recovered from the oscillation's start.
 
 The whole deck then runs for 100 reference cycles with the pump enabled. The bench prints the largest phase error over cycles 90 to 99, whether the lock detector was asserted through those cycles, and the power from the 1.8 V supply over the same cycles, which carries the regulator and so the core. It measures the blocks at the corner as the model bench does, in a second thread beside its own runs and with the core on the regulator's output at the corner (from an operating point of the bias block, the regulator and the core), then runs the model on the same 1 ns step, and prints the largest difference of the model's phase error from the transistors' as a share of the step (`model_error_pct`).
 
@@ -244,9 +244,9 @@ In this run the amplitude amplifier is held at its hand-over state (enable low),
 
 ## The model, the noise budget and the logic bench
 
-The phase-domain model (`model/`, described in `doc/model.md`) steps the loop once per reference cycle with numba. `benches/model.py` measures the blocks at the corner through the corner's netlists (the oscillator over band, vtune and -40, 27 and 125 °C, the varactor node's impedance, the pump's currents and the PFD's overlap, the dividers' delay), then prints the linearised loop's bandwidth and phase margin, the slips of the two 2 °C/ms temperature ramps and the cold start's lock time. The cold start closes `pll_ctrl` around the model's plant in cocotb and Icarus. At tt it also runs the noise budget (`model/noise.py`, described in `doc/notes/noise-budget.md`), which gives the random jitter and the oscillator's phase noise as estimates from .noise and impulse sensitivity.
+The phase-domain model (`model/`, described in `doc/model.md`) steps the loop once per reference cycle with numba. Its rows are spread over three short benches, so that a planted fault reruns little. `benches/model.py` finds the lock point from a few oscillator runs at the corner, measures the varactor node and the filter by AC and the pump's currents, and prints the linearised loop's bandwidth and phase margin. `benches/plant.py` measures every block of the model (the oscillator over band, vtune and -40, 27 and 125 °C, the varactor node, the pump, the PFD's overlap, the dividers' delay), then prints the slips of the two 2 °C/ms temperature ramps and the cold start's lock time. The cold start closes `pll_ctrl` around the model's plant in cocotb and Icarus. `benches/noise.py` runs at tt the noise budget (`model/noise.py`, described in `doc/notes/noise-budget.md`), which gives the random jitter and the oscillator's phase noise as estimates from .noise and impulse sensitivity.
 
-The logic bench (`benches/logic.py`) closes `pll_ctrl` around the same plant with the typical parameter set in `tests/cases/model_tt.json`, which `benches/model.py --write-case` generates at tt. Its nine cases are listed in `doc/logic.md`.
+The logic bench (`benches/logic.py`) closes `pll_ctrl` around the same plant with the typical parameter set in `tests/cases/model_tt.json`, which `benches/plant.py --write-case` generates at tt. Its nine cases are listed in `doc/logic.md`.
 
 ## Open items
 
