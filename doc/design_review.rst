@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S8. The drawn core was reviewed against its extraction (L1 to L3). The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S8. The drawn core was reviewed against its extraction (L1 to L3). The refused CI runs were profiled by bench and corner and the CI budget reviewed (C1 to C6 and B4). The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,38 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - minor
      - ``layout/merge_fingers.py`` merges parallel fingers into multi-finger devices and keeps every wiring capacitor; signoff simulates that netlist as the core's extraction after matching it to the schematic.
      - The ``pex`` and ``lvs`` checks of both configurations, and ``tests/test_merge_fingers.py``.
+   * - C1
+     - CI had no room: the landed tree took 7,131 s and 853 CPU-minutes on 8 cores, and on a slower machine its spec check alone passed 7,200 s.
+     - serious
+     - A budget for every bench, measured on a clean clone with the CPU profile of each tool's processes. The model's rows and the oscillator's rows spread over short benches, the loop's runs cut at their causes, the detector's settling preset.
+     - The profiled clean-clone CI run of 1a4d24a: 5,478 s and 659.5 CPU-minutes (over the 45 minutes and 360 CPU-minutes of the budget, so the item stays open), with its table by bench and corner in the README.
+   * - C2
+     - The loop's decks ran at trtol 1 because of the co-simulated lock detector, and a spare whole run at ff_cold stood in for a time-step failure whose cause was never found.
+     - serious
+     - The loop's decks run at xtrtol 5, the largest value that ran every corner's whole run at two reference placements 1 ps apart. The spare run and the separate placement runs are gone, the whole run checks its own first cycle, and two trials predict the band. The causes of the two time-step stops were not found, and they stand in ``signoff/pending``.
+     - ``loop`` bench at every corner: steps and CPU minutes in ``doc/notes/loop-xtrtol.md``, with the figures at trtol 1 and at the second placement. ``tests/test_model_agreement.py`` for the band prediction and the first-cycle check.
+   * - C3
+     - The faults c1_tenth and bank_switch_gate_low reran the longest benches at every corner, 74 CPU-minutes and 1,462 s of wall after the spec check.
+     - serious
+     - The locked rows are read from short benches: bandwidth and phase_margin from ``model``, the no_slip rows and cold_start from ``plant``, random_jitter and phase_noise from ``noise``, and the band rows alone from ``vco``.
+     - The faults' wall time in the profiled clean-clone CI run of 1a4d24a (217 s), each fault caught on its product row.
+   * - C4
+     - The noise budget's own bench was asked for while the locked random_jitter row read the model bench.
+     - serious
+     - The locked file reads ``noise.rj_ps``, ``noise.pn_1mhz_dbc``, ``plant.slips_heating``, ``plant.slips_cooling`` and ``plant.lock_time_us``, with the same limits.
+     - signoff's lock check in every CI run.
+   * - C5
+     - Two clean-clone runs of one tree read ss_hot's lock at 16.97 and 18.39 ps, because the preset search stopped anywhere within its 10 mV.
+     - serious
+     - The secant stops on the frequency, within 1.5 MHz of 4.0 GHz, with the gates' preset held through its trials, and the model starts from the transistors' preset offset. This bounds the search's scatter to about 2 mV, but a preset forced 10 mV off still moved ss_hot's lock by 6.5 ps, so the test is not met and the item stands in ``signoff/pending``.
+     - Two ``loop`` runs at ss_hot with presets 10 mV apart, in ``doc/notes/loop-preset-secant.md``.
+   * - C6
+     - The flow bench, niced behind the loop and the amplitude samples, reached its 60-minute time-out in routing, so three rows gave no value.
+     - serious
+     - The short benches run at normal priority and end early. Only the amplitude samples and the detector on the tank are niced, and each time-out is a hang guard sized from the bench's CPU minutes at CI's load.
+     - Every row gave a value in the profiled clean-clone CI run of 1a4d24a.
+   * - B4
+     - A fault aimed at a row of its own proves only that row: a filter-only AC row never touches the model, and a two-band row misses a stuck bit 0.
+     - serious
+     - The faults stay on the product's rows, which now run on short benches.
+     - In the profiled clean-clone CI run of 1a4d24a the fault c1_tenth failed ``phase_margin`` on the ``model`` bench at every corner (10.8 to 22.4° against 58.5 to 65.6°), and bank_switch_gate_low failed ``band_overlap`` on the ``vco`` bench at every corner (-100% against 631 to 1,095%).

@@ -38,3 +38,14 @@ The side-by-side trials were then taken out again, and the trials run one after 
 The landing run of 0cf857d passed in 6,948 s. The regulator and the flow then added two benches, and the regulator sits in the loop's deck, so the loop's runs could only get longer. The loop's runs come last in the rows' order, and signoff hands runs out in that order, so they waited behind about 27 others for the first half hour whatever the number handed out at once (the run of c6c911d above). `make signoff` therefore hands out every run at once (`signoff run -j 32`), and every command bench but the loop's runs under `nice -n 19`. The loop's three runs then start at once and keep a core each, with the niced runs on the cycles that they leave. A schedule of the earlier runs' CPU minutes put the spec check near 80 minutes this way, against about 95 handed out eight at a time. The niced benches wait for spare cycles, so their time-outs were raised (minutes = 90 to 180, and three hours for one ngspice run), which limits only how long a hung run can hold CI.
 
 The landing CI of abdf4fc failed its spec check after 5,745 s. Only the tail of its log was available; a clean-clone run of the same tree showed the kernel killing the loop's run at tt for want of memory (see the loop bench's memory note). With each loop run keeping only its written vectors, the clean-clone run of 30fcceb passed in 5,681 s: the spec check took 4,604 s and the faults 1,046 s. The fifteen niced amplitude samples ended the spec check, at 72 to 83 minutes of wall time and 13.5 to 15.1 CPU minutes each; the loop's 100-cycle runs took 30.8 (tt), 26.1 (ss_hot) and 37.7 (ff_cold) minutes beside them.
+
+## Short benches for the locked rows
+
+The landed tree's clean-clone CI took 7,131 s and 853 CPU-minutes, and a profile on a slower machine put it past 7,200 s. The cuts that followed spread the rows over short benches and cut the loop's runs, with no row eased:
+- The model's rows read three benches. `model` finds the lock point from a few oscillator runs and prints bandwidth and phase margin in 1.3 to 1.7 CPU-minutes a corner; `plant` builds the tables at three temperatures, runs the ramps and the cold start (8.2 to 9.0); `noise` runs the budget at tt (14.0). The fault c1_tenth now reruns only the short model bench (see the model bench's cost note).
+- The vco bench keeps the band rows alone (5.1 to 6.1 a corner), and the Gm codes, tuning, Kvco, C3 and the gates' noise moved to an oscillator bench that predicts the band nearest 4.0 GHz from a few runs (3.7 to 4.1). The supply-ripple runs, which no row reads, moved to a tt bench that runs by hand (`make ripple`, 14.4 CPU-minutes). See the oscillator benches' cost note.
+- The loop's decks run at xtrtol 5 with no spare run and no separate placement runs, and two trials predict the band (see the loop bench's xtrtol note). Its bench still took 44.7 to 49.9 CPU-minutes a corner under CI's load, against 68, 58 and 131 on the slower machine before.
+- The detector bench presets its peak, trough and shift nodes from short runs of its own and runs 30 ns instead of 300 ns (3.5 to 3.6 CPU-minutes a corner against about 10 before). The same preset on the tank moved its figure, so detector_tank is unchanged.
+- Every bench but the amplitude samples and the detector on the tank runs at normal priority, so that the short benches end early; each time-out is a hang guard. In the earlier profile the niced flow bench had reached its 60-minute time-out behind the loop and the amplitude samples.
+
+The clean-clone run of 1a4d24a (`../shared/tools/ci-profile` over `.ci/run`, empty HOME) passed in 5,478 s with 659.5 CPU-minutes: the spec check 5,215 s and the four faults 217 s. The three loop runs ended about 65 minutes in, and the fifteen niced amplitude samples, 18 to 19 CPU-minutes each, ended the spec check at about 87 minutes. The README's CI time section has the table by bench and corner. What is left is mostly the amplitude samples (279 CPU-minutes, the calibration's fixed waits) and the loop (143).
