@@ -272,7 +272,7 @@ The logic bench (`benches/logic.py`) closes `pll_ctrl` around the same plant wit
 
 ## Open items
 
-Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. Every row of the specification is built and measured. The open items are the corner crossings outside CI, the spur bench's stand-in for the core's centre tap, the block benches' bench supply for the core, the regulator's noise in the noise budget, the missed stretch row phase_noise, and the spread of vcore with mismatch.
+Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. Every row of the specification is built and measured. The open items are the corner crossings outside CI, the spur bench's stand-in for the core's centre tap, the block benches' bench supply for the core, the regulator's noise in the noise budget, the missed stretch row phase_noise, the spread of vcore with mismatch, the loop's rows that still move with the lock-voltage preset, the two time-step stops of the loop's decks whose causes were not found, the vco bench's sweep without the divider's converters, and CI's time against its budget.
 
 ## References
 
