@@ -28,8 +28,10 @@ set num_threads=1
 op
 let icp_bias_ua = abs(1e6*@m.xbias.xcpout.msky130_fd_pr__pfet_01v8_lvt[id])
 print icp_bias_ua
+* Every point of the sweep falls back on gmin stepping, so the window is swept in 50 mV steps. The
+* worst mismatch lies at an end of the window at every corner.
 echo "sweeping vctrl 0.45 to 1.25 V with up on"
-dc vc 0.45 1.25 0.01
+dc vc 0.45 1.25 0.05
 let iup = i(vc)
 let vsupply = v(vdd)[0]
 alter vup dc = 0
@@ -37,17 +39,17 @@ alter vupb dc = $&vsupply
 alter vdn dc = $&vsupply
 alter vdnb dc = 0
 echo "sweeping vctrl 0.45 to 1.25 V with down on"
-dc vc 0.45 1.25 0.01
+dc vc 0.45 1.25 0.05
 let idn = -i(vc)
 let iupv = dc1.iup
 let mis = 200*(iupv - idn)/(iupv + idn)
 let misabs = abs(mis)
 let iup_ua_045 = iupv[0]*1e6
-let iup_ua_085 = iupv[40]*1e6
-let iup_ua_125 = iupv[80]*1e6
+let iup_ua_085 = iupv[8]*1e6
+let iup_ua_125 = iupv[16]*1e6
 let idn_ua_045 = idn[0]*1e6
-let idn_ua_085 = idn[40]*1e6
-let idn_ua_125 = idn[80]*1e6
+let idn_ua_085 = idn[8]*1e6
+let idn_ua_125 = idn[16]*1e6
 let mismatch_pct = vecmax(misabs)
 print iup_ua_045 iup_ua_085 iup_ua_125 idn_ua_045 idn_ua_085 idn_ua_125 mismatch_pct
 .endc

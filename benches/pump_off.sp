@@ -25,10 +25,10 @@ xb_off ibcp_off ibdiv_off ibdet_off ibamp_off fixb_off cellb_off vmid_off vmidc_
 * loads on the other bias outputs
 xldiv_off ibdiv_off ibdiv_off 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=1.45 as=2.175 pd=12.58 ps=18.87
 
-* Keep the step at 50 ps or less. With no limit, the run stops with too small a time step at
+* Keep the step at 100 ps or less. With no limit, the run stopped with too small a time step at
 * the reference edge near 549 ns.
-.tran 10p 2.5u 0 50p
-.options method=gear maxord=2
+.tran 10p 2.5u 0 100p
+.options method=trap
 
 * start with the filter and the varactor's node at 0.2 V
 .ic v(vctrl_off)=0.2 v(xlf_off.zero)=0.2 v(vtune_off)=0.2

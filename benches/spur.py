@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Reference spur bench"""
 
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +18,13 @@ PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = 4.0e9
 VMID = 0.85
 SEARCH_BAND = 8
-LOCK_TOLERANCE = 2e6
-LOCK_TRIALS = 6
+# (1 GHz / f)^2 per band code at tt, for the first prediction of the band only
+BAND_WEIGHT = 0.00144
+KVCO_GUESS = 800e6
+# preset of the first run above vbias_var, since the swing pulls the gates' mean down by 92 to
+# 109 mV at band 8 with every cell on
+FIRST_PRESET = 0.1
+LOCK_TRIALS = 4
 KVCO_STEP = 0.05
 ICP_CODE = 1
 
@@ -43,7 +48,9 @@ DRIFT_CYCLES = 6
 FINAL_CYCLES = 24
 OFFSET_TRIALS = 6
 OFFSET_TOLERANCE = 0.5e-12
-FIRST_OFFSET_STEP = 5e-12
+# the first two runs bracket the static offset at every corner (11 to 18 ps)
+FIRST_OFFSET = 10e-12
+FIRST_OFFSET_STEP = 10e-12
 PERIODIC_TOLERANCE = 0.05
 PERIODIC_FLOOR = 0.2e-6
 EXTENSIONS = 2
@@ -211,7 +218,7 @@ def static_offset(loop):
     """
     loop.read_gate_level()
     points = []
-    offset = 0.0
+    offset = FIRST_OFFSET
     for _ in range(OFFSET_TRIALS):
         data = loop.run(offset, SEARCH_CYCLES)
         drift = loop.drift(data, SEARCH_CYCLES)
@@ -245,53 +252,91 @@ def ripple(loop, offset):
     raise ngspice.SimulationError(f"vtune's ripple did not repeat within {cycles // 2} cycles")
 
 
+def band_pair(band, frequency, target=TARGET_HZ, weight=BAND_WEIGHT):
+    """The two adjacent bands around target, predicted from one band with 1/f^2 linear in the code."""
+    if not (frequency > 0 and weight > 0):
+        raise waveform.MeasurementError(f"need a positive frequency and weight, not {frequency}, {weight}")
+    position = band + ((1e9 / target) ** 2 - (1e9 / frequency) ** 2) / weight
+    lower = int(np.clip(np.floor(position), 0, 14))
+    return lower, lower + 1
+
+
+def lock_from_runs(points, target=TARGET_HZ):
+    """Lock voltage and Kvco from a parabola through three (vtune, frequency) points.
+
+    The first two must bracket target, and the lock voltage is the parabola's crossing between them.
+    """
+    u, f = (np.array(column, float) for column in zip(*points))
+    if u.size != 3 or not (np.all(np.isfinite(u)) and np.all(np.isfinite(f))) or len(set(u)) != 3:
+        raise waveform.MeasurementError(f"need three finite points at different vtune, not {points}")
+    low, high = sorted(u[:2])
+    curve = np.polynomial.Polynomial.fit(u, f, 2)
+    roots = [root.real for root in (curve - target).roots()
+             if abs(root.imag) < 1e-9 and low - 1e-9 <= root.real <= high + 1e-9]
+    if len(roots) != 1:
+        raise waveform.MeasurementError(f"the parabola crosses {target / 1e9:g} GHz {len(roots)} times "
+                                        f"between {low:.4f} and {high:.4f} V")
+    lock = float(roots[0])
+    return lock, float(curve.deriv()(lock))
+
+
 def lock_point(corner):
-    """Band nearest 4.0 GHz at vmid, the vtune that gives 4.0 GHz on it, and Kvco there."""
+    """Band nearest 4.0 GHz at vmid, the vtune that gives 4.0 GHz on it, and Kvco there.
+
+    Every run's gates are preset from the runs before it, and a run whose gates end r from
+    vbias_var stands for vtune - r.
+    """
     # imported here, so the tests of this file need no oscillator bench
-    from vco import oscillate
+    import vco
 
-    def run(band, vtune, name):
-        result = oscillate(corner["header"], corner["netlist"], corner["vdd"], corner["vcore"], corner["dir"],
-                           band, vtune, name=name)
-        print(f"  band {band:2d} vtune {vtune:.4f} V: {result['frequency_hz'] / 1e9:.4f} GHz, "
-              f"{result['amplitude_v'] * 1e3:.0f} mV", flush=True)
-        return result["frequency_hz"]
+    bench = vco.Bench(corner)
+    bench.bias()
+    bench.shifts[VMID, SEARCH_BAND, vco.GM_ALL] = -FIRST_PRESET
 
-    # Walk the bands from the middle code toward 4.0 GHz; a higher code adds capacitance
-    tried = {SEARCH_BAND: run(SEARCH_BAND, VMID, f"band{SEARCH_BAND}")}
-    direction = 1 if tried[SEARCH_BAND] > TARGET_HZ else -1
-    band = SEARCH_BAND
-    for _ in range(15):
-        if not 0 <= band + direction <= 15:
-            break
-        band += direction
-        tried[band] = run(band, VMID, f"band{band}")
-        if (tried[band] - TARGET_HZ) * direction < 0:
-            break
-    band = min(tried, key=lambda code: abs(tried[code] - TARGET_HZ))
+    def at(result, vtune):
+        return vtune - result["gate_residual_v"], result["frequency_hz"]
 
-    # secant on vtune toward 4.0 GHz
-    side = VMID + 0.1 if tried[band] < TARGET_HZ else VMID - 0.1
-    points = [(VMID, tried[band]), (side, run(band, side, f"lock{band}_start"))]
-    for attempt in range(LOCK_TRIALS):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        if f1 == f0:
-            raise ngspice.SimulationError("the oscillator does not tune")
-        vtune = float(np.clip(v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0), 0.3, corner["vdd"] - 0.3))
-        frequency = run(band, vtune, f"lock{attempt}")
-        points.append((vtune, frequency))
-        if abs(frequency - TARGET_HZ) <= LOCK_TOLERANCE:
+    def at_vmid(result):
+        return result["frequency_hz"] + KVCO_GUESS * result["gate_residual_v"]
+
+    # Predict the band from band 8, then settle it on the pair around 4.0 GHz
+    known = {SEARCH_BAND: at_vmid(bench.run(SEARCH_BAND, VMID))}
+    wanted = [band for band in band_pair(SEARCH_BAND, known[SEARCH_BAND]) if band not in known]
+    for _ in range(8):
+        runs = bench.many([(band, VMID) for band in wanted])
+        known |= {band: at_vmid(result) for (band, _), result in runs.items()}
+        band, wanted = vco.band_choice(known)
+        if band is not None:
             break
     else:
-        raise ngspice.SimulationError(f"no lock point within {LOCK_TOLERANCE / 1e6:.0f} MHz after {LOCK_TRIALS} runs")
+        raise ngspice.SimulationError(f"no band nearest {TARGET_HZ / 1e9:g} GHz settled from bands {sorted(known)}")
+    print(f"  band {band} from bands {sorted(known)}", flush=True)
 
-    # gain around the lock point
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low, high = pool.map(lambda v: run(band, v, f"kvco_{v:.3f}"), (vtune - KVCO_STEP, vtune + KVCO_STEP))
-    kvco = (high - low) / (2 * KVCO_STEP)
+    # Aim a pair of runs KVCO_STEP either side of the lock voltage until it brackets 4.0 GHz
+    centre = at(bench.run(band, VMID), VMID)
+    vtune = VMID + (TARGET_HZ - centre[1]) / KVCO_GUESS
+    tried = [centre]
+    for _ in range(LOCK_TRIALS):
+        vtune = float(np.clip(vtune, 0.3, corner["vdd"] - 0.3))
+        points = [(band, vtune - KVCO_STEP), (band, vtune + KVCO_STEP)]
+        runs = bench.many(points, tolerance=vco.GATE_TOLERANCE)
+        low, high = (at(runs[point], point[1]) for point in points)
+        tried += [low, high]
+        slope = (high[1] - low[1]) / (high[0] - low[0])
+        if not slope > 0:
+            raise ngspice.SimulationError(f"band {band} does not tune up about {vtune:.3f} V")
+        if low[1] <= TARGET_HZ <= high[1]:
+            break
+        vtune += (TARGET_HZ - 0.5 * (low[1] + high[1])) / slope
+    else:
+        raise ngspice.SimulationError(f"no pair of runs on band {band} brackets {TARGET_HZ / 1e9:g} GHz "
+                                      f"after {LOCK_TRIALS} tries")
+    third = min((point for point in tried if point not in (low, high)),
+                key=lambda point: abs(point[0] - 0.5 * (low[0] + high[0])))
+    vtune, kvco = lock_from_runs([low, high, third])
     if not kvco > 0:
         raise ngspice.SimulationError(f"Kvco {kvco / 1e6:.1f} MHz/V is not positive")
-    return band, vtune, kvco
+    return band, vtune, kvco, bench.simulations
 
 
 def main():
@@ -299,8 +344,9 @@ def main():
     print(f"spur bench at {corner['name']}: vdd {corner['vdd']} V, pump code {ICP_CODE}", flush=True)
 
     print("  lock point and Kvco", flush=True)
-    band, vtune, kvco = lock_point(corner)
-    print(f"  lock point: band {band}, vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V", flush=True)
+    band, vtune, kvco, simulations = lock_point(corner)
+    print(f"  lock point: band {band}, vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V "
+          f"after {simulations} oscillator runs", flush=True)
 
     print("  static offset", flush=True)
     loop = Loop(corner, vtune)
@@ -325,6 +371,9 @@ def main():
         "band": band,
         "drift_uv_per_cycle": result["drift_v"] * 1e6,
         "cycles": result["cycles"],
+        "oscillator_runs": simulations,
+        "loop_runs": loop.runs,
+        "cpu_min": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
     }
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

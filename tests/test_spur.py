@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches.spur import fit_cycles, next_offset, periodic, spur_dbc
+from benches.spur import band_pair, fit_cycles, lock_from_runs, next_offset, periodic, spur_dbc
 from pll.waveform import MeasurementError
 
 REFERENCE = 125e6
@@ -128,3 +128,46 @@ def test_offset_search_rejects_a_falling_or_missing_line():
     (0.05e-6, 0.2e-6, True), (0.2e-6, 0.05e-6, True)])
 def test_periodic_in_both_orders(first, second, expected):
     assert periodic(first, second) is expected
+
+
+# band prediction and lock point
+
+def bank(code, base=3.6e9, weight=0.00144):
+    """Frequency of a band whose 1/f^2 is exactly linear in the code."""
+    return 1e9 / math.sqrt((1e9 / base) ** 2 - weight * (15 - code))
+
+
+@pytest.mark.parametrize("start", [0, 8, 15])
+def test_band_pair_brackets_the_target_on_a_linear_bank(start):
+    target = 0.5 * (bank(6) + bank(7))
+    assert band_pair(start, bank(start), target) == (6, 7)
+
+
+def test_band_pair_stays_inside_the_bank():
+    assert band_pair(8, 10e9) == (14, 15)
+    assert band_pair(8, 1e9) == (0, 1)
+
+
+def test_band_pair_rejects_a_bad_input():
+    with pytest.raises(MeasurementError):
+        band_pair(8, 0.0)
+    with pytest.raises(MeasurementError):
+        band_pair(8, 4e9, weight=0.0)
+
+
+def test_lock_from_runs_recovers_a_parabola():
+    def frequency(u):
+        return 4.0e9 + 800e6 * (u - 0.83) - 300e6 * (u - 0.83) ** 2
+    points = [(0.78, frequency(0.78)), (0.88, frequency(0.88)), (0.85, frequency(0.85))]
+    lock, kvco = lock_from_runs(points)
+    assert lock == pytest.approx(0.83, abs=1e-9)
+    assert kvco == pytest.approx(800e6, rel=1e-9)
+
+
+def test_lock_from_runs_needs_a_bracket_and_three_points():
+    with pytest.raises(MeasurementError):
+        lock_from_runs([(0.78, 4.1e9), (0.88, 4.2e9), (0.85, 4.15e9)])
+    with pytest.raises(MeasurementError):
+        lock_from_runs([(0.78, 3.9e9), (0.88, 4.1e9)])
+    with pytest.raises(MeasurementError):
+        lock_from_runs([(0.78, 3.9e9), (0.88, 4.1e9), (0.88, 4.1e9)])
