@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model import blocks as model_blocks  # noqa: E402
 from model import corner as model_corner  # noqa: E402
 from model.fits import FitError  # noqa: E402
 from model.loop import Loop, ModelError, phase_step  # noqa: E402
@@ -28,6 +29,9 @@ TARGET_HZ = REFERENCE_HZ * DIVIDER
 VMID = 0.85
 FREQUENCY_TOLERANCE = 1.5e6   # about 2 mV of vtune at the oscillator's gain
 KVCO_GUESS = 0.75e9
+GAIN_SPAN = 1e-3
+GAIN_RANGE = (0.4e9, 1.6e9)
+BEHAVIOURAL_KVCO = 500e6
 BAND_SPAN = 4
 LOCK_VOLTAGE_TRIALS = 8
 PHASE_STEP = 1e-9
@@ -43,7 +47,23 @@ TRIAL_STOP = 12e-9
 # started at 20 ns the loop began 20 mV below its lock voltage, about 17 MHz slow, so the
 # first reference edge of the step now comes after 80 ns.
 PUMP_START = 80e-9
-PRESET_STOP = 100e-9
+
+# Preset correction and placement
+PARKED = 1.0               # a timed source's delay until the placement moves it
+SETTLE_FROM = 23e-9        # four divider edges from here give the frequency that vtune recovers to
+CORRECT_AT = 55.5e-9       # end of the preset run
+SERVO_TIME = 2.5e-9
+SERVO_GAIN = 0.2           # S, against C1's 68 pF
+PLACE_MARGIN = 11.5e-9     # the whole run's stop comes this long before the first reference edge
+MOST_CORRECTION = 0.05
+SERVO = [
+    "* preset correction, idle until the whole run's stop sets it",
+    f"vservo servo 0 pulse(0 1 {PARKED:g} 50p 50p {SERVO_TIME:g} 2)",
+    "vzero_to zero_to 0 0",
+    "vvctrl_to vctrl_to 0 0",
+    f"bservo_zero 0 xpll.xfilter.zero i = v(servo)*{SERVO_GAIN:g}*(v(zero_to)-v(xpll.xfilter.zero))",
+    f"bservo_vctrl 0 xpll.vctrl i = v(servo)*{SERVO_GAIN:g}*(v(vctrl_to)-v(xpll.vctrl))",
+]
 SET_AMPLITUDE = 0.8
 # Pump code 1 (240 uA): with the measured Kvco of about 770 MHz/V and C3 of about 2.2 pF the exact
 # ladder gives 3.4 MHz and 61 degrees at tt, where code 2 (320 uA) would give 4.4 MHz
@@ -91,7 +111,7 @@ def behavioural(cut, vdd, f_free, kvco, v_free):
     return "\n".join(lines) + "\n"
 
 
-def top_netlist(cut, vdd, f_free=TARGET_HZ, kvco=500e6, v_free=VMID):
+def top_netlist(cut, vdd, f_free=TARGET_HZ, kvco=BEHAVIOURAL_KVCO, v_free=VMID):
     """pll.sp as drawn, less the instances that a development run replaces."""
     text = (ROOT / "spice" / "pll.sp").read_text()
     if cut is None:
@@ -157,18 +177,23 @@ class Deck:
             # fell into gmin stepping at ff_cold, where the varactor's model overflowed (cosh).
             self.gate_rest = self.gate_preset = guess["vbias_var"]
 
-    def body(self, *, band, gm_code, vtune, ref_delay, enable_at, stop):
+    def body(self, *, band, gm_code, vtune, stop, ref_delay=None, enable_at=None):
         vdd = self.corner["vdd"]
         code = {f"band{k}": (band >> k) & 1 for k in range(4)} | {f"gm_en{k}": (gm_code >> k) & 1 for k in range(4)}
         code |= {f"icp_code{k}": (ICP_CODE >> k) & 1 for k in range(2)}
         ties = "\n".join(f"v{name} {name} 0 {vdd * level:g}" for name, level in code.items())
-        enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd:g})" if enable_at < stop else "0"
+        placed = enable_at is None
+        if placed:
+            # Parked past the stop until the run's own placement moves them (see placing_run)
+            enable_at = PARKED
+            ref_delay = PARKED if ref_delay is None else ref_delay
+        enable = f"pulse(0 {vdd:g} {enable_at:.6e} 50p 50p 1 2)" if placed or enable_at < stop else "0"
 
         # One extra reference pulse in the low half of the cycle before the pump starts. It leaves the
         # PFD idle or in its up state, whichever state it powered up in, so that each reference edge is
         # then paired with the fdiv edge after it and not with the one before.
         extra_at = enable_at - PERIOD + 1e-9
-        extra = f"pulse(0 {vdd:g} {extra_at:.6e} 50p 50p 700p 1)" if 0 < extra_at < stop else "0"
+        extra = f"pulse(0 {vdd:g} {extra_at:.6e} 50p 50p 700p 1)" if placed or 0 < extra_at < stop else "0"
         lines = [
             self.top,
             self.stand_ins,
@@ -213,20 +238,24 @@ class Deck:
             ".nodeset v(xpll.xpfd.rq)=0 v(xpll.xpfd.vq)=0",
             *self.bias_nodes,
             self.logic(enable_at) if self.logic else "",
+            "\n".join(SERVO) if placed else "",
             # The kit's varactor keeps its charge on an internal node. With the gates preset, the operating
-            # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. reltol
-            # 1e-4 avoids a time-step failure seen at one of d_cosim's events. With the drawn core the
-            # operating point of the Gm search's first trial at tt went to gmin stepping, where the
-            # varactor's model overflowed (cosh); a gmin of 1e-15 S, as in the vco bench's AC runs.
+            # point failed at ff_cold with shunts of 1e15 and 1e14 Ohm and converged with 1e13 Ohm. At the
+            # default reltol every corner's whole run stopped on a time step too small at a falling
+            # reference ramp about 21 cycles after the pump's start, and took more Newton iterations a
+            # step than at 1e-4 until then. With the drawn core the operating point of the Gm search's
+            # first trial at tt went to gmin stepping, where the varactor's model overflowed (cosh);
+            # a gmin of 1e-15 S, as in the vco bench's AC runs.
             ".options method=trap rshunt=1e13 reltol=1e-4 gmin=1e-15",
         ]
         return "\n".join(lines)
 
-    def simulate(self, name, vectors, stop, cancel=None, **settings):
+    def simulate(self, name, vectors, stop, cancel=None, stages=None, **settings):
         body = self.body(stop=stop, **settings)
-        analysis = f"set xtrtol={XTRTOL}\ntran {STEP:g} {stop:g} 0 {STEP:g}"
-        return ngspice.run(name, body, self.corner["dir"], vectors, analysis, includes=self.includes, cancel=cancel,
-                           control="rusage trantime tranpoints", save_only=True)
+        text, stops = stages if stages else ("", None)
+        analysis = f"set xtrtol={XTRTOL}\n" + (f"stop when {stops[0]}\n" if stops else "") + f"tran {STEP:g} {stop:g} 0 {STEP:g}"
+        return ngspice.run(name, body, self.corner["dir"], vectors, analysis + text, includes=self.includes, cancel=cancel,
+                           control="rusage trantime tranpoints traniter", save_only=True, stop_when=stops)
 
 
 def trial(deck, name, band, gm_code, vtune, move_gates=True):
@@ -262,9 +291,9 @@ def trial(deck, name, band, gm_code, vtune, move_gates=True):
 
 
 def presets(deck):
-    """Gm code, band and lock voltage as the calibration would leave them."""
+    """Gm code, band and lock voltage as the calibration would leave them, and the tuning gain there."""
     if deck.cut == "vco":
-        return 0b1111, 8, VMID
+        return 0b1111, 8, VMID, BEHAVIOURAL_KVCO
     band = 8
 
     # Enable cells until the amplitude reaches the set value or all are on, as the Gm search does
@@ -298,7 +327,7 @@ def presets(deck):
     for attempt in range(LOCK_VOLTAGE_TRIALS):
         frequency, _, measured = trial(deck, f"trial_vtune{attempt}", band, gm_code, vtune, move_gates=False)
         if abs(frequency - TARGET_HZ) < FREQUENCY_TOLERANCE:
-            return gm_code, band, measured
+            return gm_code, band, measured, tuning_gain(points[-1], (measured, frequency))
         points.append((measured, frequency))
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if f1 == f0 or v1 == v0:
@@ -311,6 +340,14 @@ def presets(deck):
         vtune = float(np.clip(estimate + (vtune - v1), 0.2, deck.corner["vdd"] - 0.2))
     raise ngspice.SimulationError(f"no trial within {FREQUENCY_TOLERANCE / 1e6:.1f} MHz of "
                                   f"{TARGET_HZ / 1e9:.1f} GHz after {LOCK_VOLTAGE_TRIALS} trials")
+
+
+def tuning_gain(before, after):
+    """Oscillator gain from two lock-voltage trials, or the guess where they lie too close."""
+    (v0, f0), (v1, f1) = before, after
+    if abs(v1 - v0) < GAIN_SPAN:
+        return KVCO_GUESS
+    return float(np.clip((f1 - f0) / (v1 - v0), *GAIN_RANGE))
 
 
 def predict_band(tried):
@@ -364,7 +401,9 @@ def run(cut, cycles, preset_offset=0.0):
     if cut is None:
         supplied = dict(corner, vcore=regulated_vcore(corner))
         print(f"  model blocks on the regulated vcore, {supplied['vcore']:.4f} V", flush=True)
-        blocks = pool.submit(model_corner.characterise, supplied, every_temperature=False)
+        # Carry the gates' presets from run to run, as the plant bench does
+        blocks = pool.submit(model_corner.characterise, supplied, every_temperature=False,
+                             runs=model_blocks.Oscillator(supplied))
     try:
         return loop_and_model(deck, corner, cut, cycles, blocks, preset_offset)
     finally:
@@ -372,38 +411,51 @@ def run(cut, cycles, preset_offset=0.0):
 
 
 def loop_and_model(deck, corner, cut, cycles, blocks, preset_offset):
-    gm_code, band, vtune = presets(deck)
-    print(f"  presets: gm code {gm_code}, band {band}, vtune {vtune:.4f} V", flush=True)
+    gm_code, band, searched, gain = presets(deck)
+    vtune = searched
+    print(f"  presets: gm code {gm_code}, band {band}, vtune {vtune:.4f} V, tuning gain {gain / 1e6:.0f} MHz/V", flush=True)
     if preset_offset:
         vtune += preset_offset
         print(f"  vtune preset moved by {preset_offset * 1e3:+.1f} mV to {vtune:.4f} V", flush=True)
 
-    # Find the divider's edges with the pump off, then place the reference 1 ns ahead of them
-    data, _ = deck.simulate("preset", ["v(fdiv)"], PRESET_STOP, band=band, gm_code=gm_code, vtune=vtune,
-                            ref_delay=1e-9, enable_at=1.0)
-    edges = waveform.crossings(data["time"], data["v(fdiv)"], corner["vdd"] / 2, "rise")
-    edges = edges[edges > PUMP_START]
-    if edges.size < 2:
-        raise ngspice.SimulationError("the divider gave fewer than two edges in the preset run")
-    timing = placement(edges[0] - PHASE_STEP, cycles)
-
-    # The whole run checks its own first cycle. The pump's start and the extra reference pulse can
-    # move the first divider edge against the preset run's, so a first error off the step by more
-    # than 2% moves the reference by that much and runs the whole deck once more.
-    vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "v(xpll.vcore)"]
+    # Correct the preset from the frequency that vtune recovers to with the pump off, and predict
+    # the divider's edges. A pull on vtune inside the whole run moves the varactor's gates through
+    # their coupling capacitors by about a seventh of the step, and they take microseconds to
+    # come back, so the whole run's own pull is kept small.
     settings = {"band": band, "gm_code": gm_code, "vtune": vtune}
+    data, _ = deck.simulate("preset", ["v(fdiv)"], CORRECT_AT, **settings)
+    edges = waveform.crossings(data["time"], data["v(fdiv)"], corner["vdd"] / 2, "rise")
+    fit = recovery(edges[edges > SETTLE_FROM][:4])
+    correction = float(np.clip((TARGET_HZ - fit["recovered"]) / gain, -MOST_CORRECTION, MOST_CORRECTION))
+    settings["vtune"] = vtune = vtune + correction
+    first = predicted_edge(fit, gain * correction, PUMP_START) - PHASE_STEP
+    print(f"  preset run: recovers to {fit['recovered'] / 1e9:.5f} GHz, preset corrected by {correction * 1e3:+.2f} mV "
+          f"to {vtune:.4f} V, first reference edge predicted at {first * 1e9:.3f} ns", flush=True)
+
+    # The whole run corrects what is left of its preset and places its own reference, then checks
+    # its first cycle. The pump's start and the extra reference pulse can move the first divider
+    # edge against the prediction, so a first error off the step by more than 2% moves the
+    # reference by that much and runs the whole deck once more, the same up to the placement.
+    ref_delay = (first - 25e-12) % PERIOD
+    vectors = ["v(ref_in)", "v(fdiv)", "v(locked)", "v(wide)", "v(xpll.vctrl)", "i(vvdd)", "v(xpll.vcore)",
+               "v(xpll.xfilter.zero)"]
+    adjust = 0.0
     for attempt in range(2):
-        print(f"  reference edge at {timing['first'] * 1e9:.3f} ns, pump enabled at {timing['enable_at'] * 1e9:.3f} ns, "
-              f"stop {timing['stop'] * 1e9:.1f} ns", flush=True)
         started = time.time()
-        data, log = deck.simulate("loop" if attempt == 0 else "loop_placed", vectors, timing["stop"],
-                                  ref_delay=timing["ref_delay"], enable_at=timing["enable_at"], **settings)
-        errors, reference = step_errors(data, corner["vdd"] / 2, timing["enable_at"], cycles)
+        stop = first + adjust + cycles * PERIOD + 0.7e-9
+        stages = placing_run(corner["vdd"], gain, fit, ref_delay, first, adjust)
+        data, log = deck.simulate("loop" if attempt == 0 else "loop_placed", vectors, stop, stages=stages,
+                                  ref_delay=ref_delay, **settings)
+        placed = placing_figures(log)
+        enable_at = placed["lp_enable"]
+        print(f"  whole run at {placed['lp_f6'] / 1e9:.5f} GHz ({placed['lp_rest'] / 1e6:.2f} MHz to recover), "
+              f"corrected by {placed['lp_dv2'] * 1e3:+.2f} mV; reference edge at {placed['lp_first'] * 1e9:.3f} ns, "
+              f"pump enabled at {enable_at * 1e9:.3f} ns, stop {stop * 1e9:.1f} ns", flush=True)
+        errors, reference = step_errors(data, corner["vdd"] / 2, enable_at, cycles)
         print(f"  whole run {attempt}: first error {errors[0] * 1e12:.1f} ps", flush=True)
         if abs(errors[0] - PHASE_STEP) < PLACEMENT_TOLERANCE * PHASE_STEP:
             break
-        timing = placement(timing["first"] - (PHASE_STEP - errors[0]), cycles)
-    enable_at = timing["enable_at"]
+        adjust -= PHASE_STEP - errors[0]
     wall = time.time() - started
     time_ = data["time"]
     threshold = corner["vdd"] / 2
@@ -430,9 +482,13 @@ def loop_and_model(deck, corner, cut, cycles, blocks, preset_offset):
     print(f"band = {band}")
     print(f"gm_code = {gm_code}")
     print(f"icp_code = {ICP_CODE}")
-    print(f"lock_vtune_v = {vtune:.4f}")
+    start = float(np.interp(enable_at, time_, data["v(xpll.vctrl)"]))
+    print(f"lock_vtune_v = {searched:.4f}")
+    print(f"preset_vtune_v = {vtune:.4f}")
     print(f"settled_vctrl_v = {settled:.4f}")
     print(f"preset_offset_mv = {(vtune - settled) * 1e3:.1f}")
+    print(f"start_vctrl_v = {start:.4f}")
+    print(f"start_offset_mv = {(start - settled) * 1e3:.1f}")
     print(f"steps = {time_.size}")
     print(f"transistors = {transistors(deck_text(deck))}")
     print(f"wall_min = {wall / 60:.2f}")
@@ -448,12 +504,12 @@ def loop_and_model(deck, corner, cut, cycles, blocks, preset_offset):
 
     # The model's own 1 ns step from the blocks measured at this corner, on the same band
     if cut is None:
-        # Start the model as far from its own lock voltage as the transistors' preset lay from
-        # theirs, so that the comparison does not turn on where the preset search stopped
+        # Start the model as far from its own lock voltage as vctrl lay from where it settled when
+        # the pump was enabled
         params, _, _ = blocks.result()
         model_lock = Loop(params).lock_voltage(band, corner["temp"])
-        modelled = phase_step(params, corner["temp"], PHASE_STEP, cycles, band=band, vtune=model_lock + vtune - settled)
-        print(f"  model preset {model_lock + vtune - settled:.4f} V, {(vtune - settled) * 1e3:+.1f} mV from its lock voltage",
+        modelled = phase_step(params, corner["temp"], PHASE_STEP, cycles, band=band, vtune=model_lock + start - settled)
+        print(f"  model preset {model_lock + start - settled:.4f} V, {(start - settled) * 1e3:+.1f} mV from its lock voltage",
               flush=True)
         difference = model_difference(modelled, errors, PHASE_STEP)
         np.savetxt(corner["dir"] / "model_cycles.csv", np.column_stack([np.arange(cycles), errors, modelled]),
@@ -476,19 +532,115 @@ def step_errors(data, threshold, enable_at, cycles):
     return waveform.phase_errors(reference, feedback), reference
 
 
+def recovery(edges):
+    """How the divider's frequency recovers with the pump off, from four rising edges.
+
+    The periods' steps fall geometrically as vtune recovers: recovered is the frequency they
+    approach, ratio the fall from one period to the next, and at and period the middle and
+    length of the last period. A ratio outside 0 to 0.8 is taken as no trend.
+    """
+    if len(edges) != 4:
+        raise ngspice.SimulationError(f"the preset run gave {len(edges)} divider edges after "
+                                      f"{SETTLE_FROM * 1e9:.0f} ns, not four")
+    f1, f2, f3 = DIVIDER / np.diff(edges)
+    ratio = (f3 - f2) / (f2 - f1) if abs(f2 - f1) > 1e4 else 0.0
+    if not 0 <= ratio <= 0.8:
+        ratio = 0.0
+    return {"recovered": float(f3 + (f3 - f2) * ratio / (1 - ratio)), "last": float(f3), "ratio": float(ratio),
+            "at": float(0.5 * (edges[2] + edges[3])), "period": float(edges[3] - edges[2]), "edge": float(edges[3])}
+
+
+def remaining(fit, at):
+    """Frequency still to be recovered at a time after the last of the fit's periods."""
+    if fit["ratio"] <= 0:
+        return 0.0
+    return (fit["recovered"] - fit["last"]) * fit["ratio"] ** ((at - fit["at"]) / fit["period"])
+
+
+def predicted_edge(fit, shift, after):
+    """First rising divider edge after a time, in a run whose frequency is shift above the fit's."""
+    edge = fit["edge"] * (1 - shift / fit["recovered"])
+    while edge <= after:
+        edge += DIVIDER / (fit["recovered"] - remaining(fit, edge + 0.5 * PERIOD) + shift)
+    return edge
+
+
+def placing_run(vdd, gain, fit, ref_delay, first, adjust):
+    """Control lines and stop of a whole run that corrects what is left of its preset and places its reference.
+
+    The run stops where the reference, running from ref_delay, is halfway between two ramps, before
+    the extra pulse of the first reference edge predicted at first. Two divider edges give the
+    frequency, less what the preset run's fit says is still to be recovered, and C1 and vctrl are
+    pulled by what is left through the oscillator's gain. The reference is then moved by the
+    prediction's error, and the extra pulse, the pump's enable and the detector's reset from
+    where they were parked, to 1 ns ahead of the first divider edge after PUMP_START, plus adjust.
+    """
+    half = PERIOD / 2
+    middles = ref_delay + 50e-12 + half / 2 + half * np.arange(2 * (first // PERIOD + 1))
+    stop_at = float(f"{middles[middles < first - PLACE_MARGIN].max():g}")
+    edge = f"v(fdiv)={vdd / 2:g}"
+    rest = "0"
+    if fit["ratio"] > 0:
+        rest = (f"{fit['recovered'] - fit['last']:g}*exp({np.log(fit['ratio']):g}*((lp_e5+lp_e6)/2-{fit['at']:g})"
+                f"/{fit['period']:g})")
+    lines = [f"meas tran lp_e{k} when {edge} rise={k - 4} td={stop_at - 2 * PERIOD - 1e-9:g}" for k in (5, 6)]
+    lines += [
+        "let lp_period = lp_e6-lp_e5",
+        f"let lp_f6 = {DIVIDER}/lp_period",
+        f"let lp_rest = {rest}",
+        f"let lp_dv2 = ({TARGET_HZ:g}-lp_f6-lp_rest)/{gain:g}",
+        f"if lp_dv2 > {MOST_CORRECTION:g}", f"  let lp_dv2 = {MOST_CORRECTION:g}", "end",
+        f"if lp_dv2 < {-MOST_CORRECTION:g}", f"  let lp_dv2 = {-MOST_CORRECTION:g}", "end",
+
+        # pull C1 and vctrl
+        "let lp_now = time[length(time)-1]",
+        "let lp_zero_to = v(xpll.xfilter.zero)[length(time)-1] + lp_dv2",
+        "let lp_vctrl_to = v(xpll.vctrl)[length(time)-1] + lp_dv2",
+        "let lp_servo_at = lp_now + 10p",
+        "alter vzero_to dc = $&lp_zero_to",
+        "alter vvctrl_to dc = $&lp_vctrl_to",
+        f"alter @vservo[pulse] = [ 0 1 $&lp_servo_at 50p 50p {SERVO_TIME:g} 2 ]",
+
+        # place the reference
+        "let lp_last = lp_e5 + floor((lp_now-lp_e5)/lp_period)*lp_period",
+        f"let lp_next_period = {DIVIDER}/(lp_f6 + lp_rest/2 + {gain:g}*lp_dv2)",
+        "let lp_next = lp_now + (1-(lp_now-lp_last)/lp_period)*lp_next_period",
+        f"let lp_edge = lp_next + ceil(({PUMP_START:g}-lp_next)/lp_next_period)*lp_next_period",
+        f"let lp_first = lp_edge - {PHASE_STEP:g} + {adjust:g}",
+        f"let lp_ref_at = {ref_delay:g} + (lp_first - {first:g})",
+        f"let lp_enable = lp_first - {half:g}",
+        f"let lp_extra = lp_enable - {PERIOD:g} + 1n",
+        f"alter @vref[pulse] = [ 0 {vdd:g} $&lp_ref_at 50p 50p {half - 50e-12:g} {PERIOD:g} ]",
+        f"alter @vref_extra[pulse] = [ 0 {vdd:g} $&lp_extra 50p 50p 700p 1 ]",
+        f"alter @vcp_enable[pulse] = [ 0 {vdd:g} $&lp_enable 50p 50p 1 2 ]",
+        f"alter @vrst_n[pulse] = [ 0 {vdd:g} $&lp_enable 50p 50p 1 2 ]",
+        "print " + " ".join(PLACING_FIGURES),
+        "delete all",
+        "resume",
+    ]
+    return "\n" + "\n".join(lines), (f"time > {stop_at:g}",)
+
+
+PLACING_FIGURES = ("lp_f6", "lp_rest", "lp_dv2", "lp_first", "lp_enable", "lp_ref_at")
+
+
+def placing_figures(log):
+    """The placing run's printed figures, each once."""
+    found = {}
+    for name in PLACING_FIGURES:
+        values = re.findall(rf"(?m)^{name} = ({ngspice.NUMBER.pattern})\s*$", log)
+        if len(values) != 1:
+            raise ngspice.SimulationError(f"the whole run's log holds {len(values)} values of {name}, not one")
+        found[name] = float(values[0])
+    return found
+
+
 def analysis_seconds(log):
     """CPU seconds of a transient, from the rusage line of its log."""
     found = re.search(rf"(?m)^Transient analysis time = ({ngspice.NUMBER.pattern})", log)
     if not found:
         raise ngspice.SimulationError("the whole run's log holds no transient analysis time")
     return float(found.group(1))
-
-
-def placement(first, cycles):
-    """Reference delay, pump enable and stop for a first reference edge at first."""
-    ref_delay = first - 25e-12 - np.floor((first - 25e-12) / PERIOD) * PERIOD
-    return {"first": first, "ref_delay": ref_delay, "enable_at": first - PERIOD / 2,
-            "stop": first + cycles * PERIOD + 0.5e-9}
 
 
 def model_difference(model, transistors, step):
@@ -516,7 +668,7 @@ def build_logic(folder):
 
     def lines(release_at):
         return (f".include lock_detector_cosim.sp\n"
-                f"vrst_n rst_n 0 pwl(0 0 {release_at:.6e} 0 {release_at + 50e-12:.6e} {{vdd}})\n"
+                f"vrst_n rst_n 0 pulse(0 {{vdd}} {release_at:.6e} 50p 50p 1 2)\n"
                 "xdetector ref_in rst_n fdiv wide locked loss_of_lock wide_clear lock_detector_cosim")
     return lines
 

@@ -36,7 +36,7 @@ def corner():
 
 
 STOPPED = re.compile(r"(?im)^\s*\d+\s*: condition met: stop\s+when\s+(.*?)\s*$")
-INTERRUPTED = re.compile(r"(?im)^tran simulation interrupted\s*$")
+INTERRUPTED = re.compile(r"(?im)^(?:tran )?simulation interrupted\s*$")
 
 
 def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeout=10800, stop_when=None,
@@ -47,6 +47,9 @@ def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeo
     vectors the names to write with wrdata (the first column of the file is the sweep).
     stop_when, an ngspice condition such as "v(done) > 1.7", ends a transient early where
     it is met; that interruption alone is not an error, and the data run up to it.
+    A list or tuple of conditions instead names the stops that the analysis text sets itself
+    (stop when, commands, delete all, resume), each written as ngspice prints it: every one
+    must be met once and in that order, and only those interruptions are not errors.
     cancel, a threading.Event, ends the run from another thread; a cancelled run raises
     Cancelled and returns nothing.
     save_only keeps only the written vectors in ngspice's memory, which otherwise holds every
@@ -59,7 +62,7 @@ def run(name, body, folder, vectors, analysis, *, includes=(), control="", timeo
     data.unlink(missing_ok=True)
     lines = [f"* {name}"]
     lines += [f".include {path}" for path in includes]
-    stop = [f"stop when {stop_when}"] if stop_when else []
+    stop = [f"stop when {stop_when}"] if isinstance(stop_when, str) and stop_when else []
     save = [f"save {' '.join(vectors)}"] if save_only else []
     lines += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               *save, *stop, analysis, control, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
@@ -106,10 +109,15 @@ def execute(deck, timeout, cancel=None):
 
 
 def stopped_as_asked(text, stop_when):
-    """The log less the one interruption that stop_when asked for, so that any other is an error."""
+    """The log less the interruptions that stop_when asked for, so that any other is an error."""
     if not stop_when:
         return text
     met = STOPPED.findall(text)
+    if not isinstance(stop_when, str):
+        asked = [" ".join(condition.split()) for condition in stop_when]
+        if [" ".join(condition.split()) for condition in met] != asked:
+            raise SimulationError(f"the run stopped on {met!r}, not once each on {asked!r} in turn")
+        return INTERRUPTED.sub("", text, count=len(asked))
     if not met:
         return text
     if len(met) != 1 or " ".join(met[0].split()) != " ".join(stop_when.split()):

@@ -79,3 +79,29 @@ def test_save_only_names_the_written_vectors_before_the_analysis(tmp_path, save_
     # the same run either way: saving changes only what ngspice keeps
     assert data["v(b)"].max() == pytest.approx(0.5, rel=0.01)
     assert set(data) == {"time", "v(b)", "i(vvdd)"}
+
+
+STAGED = """stop when time > 5e-09
+tran 10p 20n
+let mark = 1
+delete all
+stop when time > 1e-08
+resume
+delete all
+resume"""
+
+
+def test_a_run_resumed_at_each_of_its_stops_keeps_all_its_data(tmp_path):
+    data, text = run("staged", RC_BODY, tmp_path, ["v(b)"], STAGED, stop_when=("time > 5e-09", "time > 1e-08"))
+    assert data["time"][-1] == pytest.approx(20e-9)
+    assert text.count("condition met") == 2
+    # the analysis sets its own stops, so run adds none
+    lines = (tmp_path / "staged.sp").read_text().splitlines()
+    assert sum(line.startswith("stop when") for line in lines) == 2
+
+
+def test_stops_met_out_of_turn_fail(tmp_path):
+    with pytest.raises(SimulationError, match="in turn"):
+        run("staged", RC_BODY, tmp_path, ["v(b)"], STAGED, stop_when=("time > 1e-08", "time > 5e-09"))
+    with pytest.raises(SimulationError, match="in turn"):
+        run("staged", RC_BODY, tmp_path, ["v(b)"], STAGED, stop_when=("time > 5e-09",))

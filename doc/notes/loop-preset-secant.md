@@ -18,17 +18,35 @@ The search now stops on the frequency: the lock voltage is the measured vtune of
 
 The states are those of the earlier walk (band 6 at ss_hot, band 1 at ff_cold), where ff_cold's walk had taken eight band trials. A second ss_hot run gave the same trials to the last digit, so the search is repeatable on one machine.
 
-The model's step now starts as far from its own lock voltage as the transistors' preset lay from their settled vctrl, rather than at its lock voltage, so that both carry the same start error.
+The model's step starts as far from its own lock voltage as vctrl lay from where it settled at the pump's enable (`start_offset_mv`), so that both carry the same start error. Before the correction below it started from the preset's offset, which at tt was -0.1 mV while vctrl lay 3.6 mV below the settled value when the pump was enabled.
 
-## Presets 10 mV apart at ss_hot
+## Correction from the recovered frequency
 
-The bench takes `--preset-offset-mv`, which moves the whole run's preset (and the preset run that places the reference) from the lock voltage found. Two runs at ss_hot, the bench's own and one by hand with `--preset-offset-mv -10` in the corner's environment, both on the same trials and the same model parameters:
+The search stops within about 2 mV, but its lock voltage carries a systematic error, because the 12 ns trials see the gates and the regulated vcore before they settle. In the clean-clone run of 1a4d24a the trials' lock voltage lay 8.7 mV above where the loop settled at ss_hot, 6.5 mV below at ff_cold and 0.1 mV below at tt. At ss_hot the rows moved by about 0.65 ps and 0.3 points of model_agreement a millivolt of start error, so a run with its preset 10 mV lower read 12.607 ps and 4.95% against 19.081 ps and 8.04%.
 
-| Preset (V) | From settled vctrl (mV) | Lock (ps) | model_agreement (%) | Power (mW) |
+The bench now corrects the preset before the whole run. A preset run of 55.5 ns, the pump off, gives four divider edges from 23 ns on. The steps between their three periods fall geometrically as vtune recovers from its dip, each about half the one before at every corner, so the frequency that they approach is the last period's plus the sum of the remaining steps. The preset moves by the difference from 4.0 GHz over the oscillator's gain, taken from the last two lock-voltage trials (776 MHz/V at ss_hot, 1050 at tt, 960 at ff_cold in the runs below).
+
+The whole run then starts from the corrected preset with the reference running from the start, and stops once, about 12 ns before its first reference edge. There two divider edges give the frequency, less what the preset run's fit leaves to recover, and a pull of C1 and vctrl removes what is left (0.3 mV or less in the runs below). The same stop places the reference, so the 55.5 ns preset run takes the place of the 100 ns placement run (see the note on the loop's CPU budget).
+
+Note that the correction is made on the preset and not by a larger pull inside the whole run. A pull on vtune moves the varactor's gates by about a seventh of the step through their 7.7 pF coupling capacitors, and they take microseconds to return through their 0.5 MOhm resistors. With the whole correction made by pulls inside the run, two ss_hot runs 10 mV apart had vctrl 1.4 and 2.4 mV above where each settled when the pump was enabled, and read 13.402 and 14.539 ps (by hand on the netlist of 1a4d24a, presets gm 7, band 6, 0.8338 and 0.8238 V).
+
+Note also that the reference must run from the start. With the reference held off until one cycle before the step, the PFD sat in its down state for 80 ns with the pump disabled, the transistors' error at cycle 10 read -29 ps at tt against +80 ps with the reference running, and model_agreement read 21.14%.
+
+## Searches 10 mV apart at ss_hot
+
+Both runs are of the tree with this change (`signoff sim signoff/alktankclock.toml loop --corner tt,ss_hot,ff_cold -j 3`, and the same bench at ss_hot by hand with `--preset-offset-mv -10` on the same netlist), schematic. Their trials and model parameters are the same.
+
+| Search's result (V) | Corrected preset (V) | vctrl at enable from settled (mV) | Lock (ps) | model_agreement (%) | Power (mW) |
+|---|---|---|---|---|---|
+| 0.8363 | 0.8292 | +0.8 | 14.581 | 5.78 | 16.640 |
+| 0.8263 | 0.8297 | +0.7 | 14.615 | 5.71 | 16.640 |
+
+The review's test is met: the two runs read lock within 0.04 ps and model_agreement within 0.07 points. The other corners of the same run were at +0.7 mV (tt) and -2.3 mV (ff_cold) from their settled vctrl when the pump was enabled.
+
+| Corner | Lock before (ps) | Lock now (ps) | model_agreement before (%) | now (%) |
 |---|---|---|---|---|
-| 0.8356 | +8.7 | 19.081 | 8.04 | 16.476 |
-| 0.8256 | -2.5 | 12.607 | 4.95 | 16.476 |
+| tt | 5.174 | 4.246 | 6.98 | 6.38 |
+| ss_hot | 18.978 | 14.581 | 7.40 | 5.78 |
+| ff_cold | 9.974 | 9.331 | 8.80 | 8.50 |
 
-The review's test is not met. The rows over cycles 90 to 99 still read the slow tail of the start error at ss_hot (the transistors' error falls from -16.1 to -12.6 ps over cycles 80 to 90 with the closer preset), at about 0.65 ps and 0.3 points of model_agreement a millivolt. Started at its own lock voltage, the model read 11.24 and 6.38% against the same two runs, so the model's start narrows that spread from 4.9 to 3.1 points but does not remove it.
-
-The frequency stop bounds the search's scatter to about 2 mV, so two machines should now read ss_hot's lock within about 1.3 ps of each other. It does not remove the larger part of the start error, which is systematic: at ss_hot the trials' lock voltage lies 8.7 mV above where the loop settles, at ff_cold 6.5 mV below, and at tt within 0.1 mV. The 12 ns trials see the gates and the regulated vcore before they settle, which is the likeliest cause and was not tested. A fix is to correct the preset from the frequency that the 100 ns preset run shows after vtune has recovered, or to find and remove that bias in the trials.
+The figures before are from the clean-clone CI run of 1a4d24a. The change at ss_hot is the removed start error, which was +6.3 mV there when the pump was enabled.
