@@ -28,9 +28,14 @@ VBIAS_VAR = 1.25
 # Reference edges and reset release as in the logic's timeline bench
 REF_DELAY = 4e-9
 RELEASE = 10e-9
-# Amplitude loop length and the settled window at its end, in reference cycles
-LOOP_CYCLES = 128
+# Amplitude loop length as the sequencer's hand-over wait and the settled window at its end, in reference cycles
+LOOP_CYCLES = 100
 SETTLED_CYCLES = 16
+# The core has started once a reference cycle's mean tail current is within 2% of its mean in the cycle
+# before the hand-over, the search current as the search ends
+CORE_START_PCT = 2.0
+# The hand-over has settled once every reference cycle's peak stays within 1% of the settled peak
+SETTLE_PCT = 1.0
 # Tail current around the hand-over: the mean over 10 ns before enable against 1 ns centred 5 ns after it
 HANDOVER_BEFORE = 10e-9
 HANDOVER_AFTER = 5e-9
@@ -141,6 +146,30 @@ def tap_margin(time_, peak, tap, at, lead=1e-9):
 
 def error_pct(peak):
     return 100 * (peak / SET_PEAK - 1)
+
+
+def core_start(time_, tail, start, stop, tolerance=CORE_START_PCT):
+    """Whole reference cycles from start until a cycle's mean tail is within tolerance (%) of the last cycle's before stop."""
+    count = int(round((stop - start) / PERIOD))
+    if count < 2:
+        raise waveform.MeasurementError(f"fewer than two reference cycles between {start:g} and {stop:g}")
+    means = np.array([waveform.average(time_, tail, start + k * PERIOD, start + (k + 1) * PERIOD) for k in range(count)])
+    near = np.nonzero(np.abs(means / means[-1] - 1) <= tolerance / 100)[0]
+    return int(near[0]) + 1
+
+
+def cycle_peaks(time_, value, start, stop):
+    """Differential peak in each whole reference cycle from start to stop."""
+    count = int(round((stop - start) / PERIOD))
+    return np.array([differential_peak(time_, value, start + k * PERIOD, start + (k + 1) * PERIOD) for k in range(count)])
+
+
+def settling(peaks, settled, tolerance=SETTLE_PCT):
+    """Reference cycles until every later cycle's peak stays within tolerance (%) of settled, and the largest deviation (%)."""
+    deviation = 100 * (np.asarray(peaks) / settled - 1)
+    away = np.nonzero(np.abs(deviation) > tolerance)[0]
+    largest = deviation[np.argmax(np.abs(deviation))]
+    return (int(away[-1]) + 1 if away.size else 0), float(largest)
 
 
 # Deck
@@ -319,7 +348,8 @@ def deck_body(corner, top, logic):
 
 
 VECTORS = ["diff", "v(cmp_out)", "v(cmp_clk)", "v(amp_enable)", "v(sel_check)", "v(core_enable)", "v(xpll.peak)",
-           "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", "tail", "v(xpll.vcore)"] + [f"v({bit})" for bit in GM_BITS]
+           "v(xpll.reference)", "v(xpll.check)", "v(xpll.core_bias)", "tail", "v(xpll.vcore)"]
+VECTORS += [f"v({bit})" for bit in GM_BITS]
 
 
 def run(args):
@@ -359,6 +389,7 @@ def report(data, vdd, logic, count, wall, cpu):
     time_ = data["time"]
 
     # Sequence as the pins show it
+    enabled = single_edge(time_, data["v(core_enable)"], vdd / 2, "core_enable")
     handover = single_edge(time_, data["v(amp_enable)"], vdd / 2, "amp_enable")
     check = single_edge(time_, data["v(sel_check)"], vdd / 2, "sel_check")
     decisions = strobes(time_, data["v(cmp_clk)"], data["v(cmp_out)"], vdd)
@@ -384,9 +415,22 @@ def report(data, vdd, logic, count, wall, cpu):
     print(f"  peak before the hand-over {at_handover * 1e3:.1f} mV, settled {settled * 1e3:.1f} mV "
           f"({(settled - earlier) * 1e3:+.1f} mV over the last {SETTLED_CYCLES} cycles)", flush=True)
 
+    # Core start and the loop's settling after the hand-over
+    start = core_start(time_, data["tail"], enabled, handover)
+    peaks = cycle_peaks(time_, data["diff"], handover - PERIOD, check)
+    settle, largest = settling(peaks[1:], settled)
+    print(f"  tail within {CORE_START_PCT:g}% of the search current {start} cycles after core_enable; "
+          f"peak {100 * (peaks[0] / settled - 1):+.2f}% from settled in the cycle before the hand-over, "
+          f"{largest:+.2f}% at most after it, within {SETTLE_PCT:g}% after {settle} cycles", flush=True)
+
     print(f"error_pct = {error_pct(settled):.3f}")
     print(f"peak_mv = {settled * 1e3:.2f}")
     print(f"drift_mv = {(settled - earlier) * 1e3:.2f}")
+    print(f"drift_pct = {100 * (settled / earlier - 1):.3f}")
+    print(f"core_start_cycles = {start}")
+    print(f"handover_start_pct = {100 * (peaks[0] / settled - 1):.2f}")
+    print(f"handover_largest_pct = {largest:.2f}")
+    print(f"settle_cycles = {settle}")
     print(f"search_peak_mv = {at_handover * 1e3:.2f}")
     print(f"gm_code = {gm_code}")
     print(f"core_ma = {core * 1e3:.4f}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S8. The drawn core was reviewed against its extraction (L1 to L3). The refused CI runs were profiled by bench and corner and the CI budget reviewed (C1 to C6 and B4). The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed twice before and during the first build, by reading and hand calculation. The first review (R1 to R9) was worked into the plan before any circuit was drawn. The second (S1 to S4) came while the first loop was being built, and each case was run on the shortest bench that shows it. The first closed loop was then reviewed by reading its netlists, scripts and logs (D1 to D12), and the cases met while those findings were fixed are S5 to S8. The drawn core was reviewed against its extraction (L1 to L3). The refused CI runs were profiled by bench and corner and the CI budget reviewed (C1 to C6 and B1 to B5). The table gives the failing case, its severity, the fix, and the bench or test that covers it. Where the test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ The plan was reviewed twice before and during the first build, by reading and ha
    * - S8
      - After core_enable the amplitude amplifier, following fixed_bias, slews core_bias from the core-off level at about 2 V/µs, so the Gm search's first strobes saw 0.02 to 1.4 mA of tail and took every cell at every corner.
      - serious
-     - The sequencer waits 128 reference cycles after core_enable before the search's first strobe.
+     - The sequencer waited 128 reference cycles after core_enable before the search's first strobe. A switch in the amplitude amplifier now ties core_bias to fixed_bias while the amplifier is disabled, and the wait is 42 cycles (B3).
      - ``amplitude`` bench from the logic's reset: the search ends on codes 7, 15 and 3 at tt, ss_hot and ff_cold; rows ``amplitude``, ``amplitude_pass`` and ``amplitude_tail_step``.
    * - L1
      - On the extracted core, band 8 ran above band 7 at tt, because the MSB's switch, doubled for Q at the search band, and its plates' capacitance to the substrate took more than one LSB step from the MSB's weight.
@@ -195,8 +195,8 @@ The plan was reviewed twice before and during the first build, by reading and ha
    * - C5
      - Two clean-clone runs of one tree read ss_hot's lock at 16.97 and 18.39 ps, because the preset search stopped anywhere within its 10 mV.
      - serious
-     - The secant stops on the frequency, within 1.5 MHz of 4.0 GHz, with the gates' preset held through its trials, and the model starts from the transistors' preset offset. This bounds the search's scatter to about 2 mV, but a preset forced 10 mV off still moved ss_hot's lock by 6.5 ps, so the test is not met and the item stands in ``signoff/pending``.
-     - Two ``loop`` runs at ss_hot with presets 10 mV apart, in ``doc/notes/loop-preset-secant.md``.
+     - The secant stops on the frequency, within 1.5 MHz of 4.0 GHz. A 55.5 ns preset run then reads the frequency that the oscillator settles to once vtune has recovered from its start, and corrects the preset by what is left over the oscillator's gain. The whole run stops once before the step, where the reference, the extra pulse, the pump's enable and the detector's reset are placed from its own divider edges and the filter is pulled by the last fraction of a millivolt. The model starts from vctrl's offset at the pump's enable.
+     - Two ``loop`` runs at ss_hot whose searches were forced 10 mV apart read lock 14.581 and 14.615 ps and model_agreement 5.78 and 5.71%, in ``doc/notes/loop-preset-secant.md``.
    * - C6
      - The flow bench, niced behind the loop and the amplitude samples, reached its 60-minute time-out in routing, so three rows gave no value.
      - serious
@@ -207,3 +207,23 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - serious
      - The faults stay on the product's rows, which now run on short benches.
      - In the profiled clean-clone CI run of 1a4d24a the fault c1_tenth failed ``phase_margin`` on the ``model`` bench at every corner (10.8 to 22.4° against 58.5 to 65.6°), and bank_switch_gate_low failed ``band_overlap`` on the ``vco`` bench at every corner (-100% against 631 to 1,095%).
+   * - B1
+     - The amplitude loop's margin in calibration is judged on a stand-in that takes the typical corner's tail, Rp, detector gain and hold pole at every corner, while the real ss_hot loop crosses near 0.6 MHz.
+     - serious
+     - Not built. A deck bench receives only vcore and coil_q from the corner, so each corner's own Rp and detector gain need a command bench or corner parameters. It stands in ``signoff/pending``.
+     - ``amplitude_loop`` bench rows ``amplitude_loop_margin`` and ``amplitude_handover`` at every corner on the typical stand-in (72.9, 78.2 and 65.5°).
+   * - B2
+     - The tail filter that the noise repair needs would slow the amplitude loop below the calibration's waits.
+     - serious
+     - Left to the repair of the oscillator's tail, which gives the loop a calibration state and a tracking state.
+     - Not built; it belongs to the repair of the tail's noise.
+   * - B3
+     - The core start and hand-over waits were fixed at 128 reference cycles each, not sized from what they wait for.
+     - serious
+     - A switch ties core_bias to fixed_bias while the amplifier is disabled, and a hold keeps the amplifier's first stage at a replica of its output level. The core-start wait is 42 cycles, 1.5 times the slowest measured start (28 cycles to within 2% at ss_hot). The hand-over wait is 100 cycles, above 1.5·(τ·ln 15 + the detector's slew) = 91 and 1.5 times the 62 cycles measured. Each source is written beside its constant. The core still takes 16 to 26 cycles to start at tt and ss_hot, against the 16 asked, and the row stands in ``signoff/pending``.
+     - ``amplitude`` bench in every sample: rows ``amplitude_core_start`` and ``amplitude_drift``, with ``amplitude``, ``amplitude_pass`` and ``amplitude_tail_step``; measured settling in ``doc/notes/amplitude-waits.md``.
+   * - B5
+     - amplitude_tail_step was judged at tt alone, while ss_hot reads the largest step.
+     - serious
+     - The row is judged in every sample at tt, ss_hot and ff_cold.
+     - ``amplitude`` bench row ``amplitude_tail_step`` at every corner.

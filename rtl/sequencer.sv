@@ -48,8 +48,16 @@ module sequencer #(
     output logic        reference_timeout
 );
 
-    localparam int HANDOVER_CYCLES = 128;
-    localparam int CORE_START_CYCLES = 128;
+    // Each wait is 1.5 times the slowest settling measured in the amplitude bench at ss_hot
+    // (mismatch samples 1 to 3, working tree after 0735de3, schematic blocks, vco_core extracted).
+    // Hand-over: the peak came within 1% of its settled value 62 cycles after amp_enable, from
+    // 7.5% above it, and the loop pulled it down with a time constant of 18.4 cycles after an
+    // 11-cycle rise from the search's last cell. From a whole cell's step (15% off) that is
+    // 1.5 * (18.4 * ln 15 + 11) = 91 cycles, raised to 100 so that the peak's drift over the
+    // last 16 cycles before the check stays under 0.3% (the limit is 0.5%).
+    localparam int HANDOVER_CYCLES = 100;
+    // Core start: the tail came within 2% of the search current 28 cycles after core_enable.
+    localparam int CORE_START_CYCLES = 42;
     localparam int RESULT_CYCLES = 4;
 
     typedef enum logic [3:0] {
@@ -130,9 +138,8 @@ module sequencer #(
                         state <= CORE_START;
                     end
 
-                // Let the tail reach the search current before the first strobe. The amplifier
-                // that follows fixed_bias slews core_bias at about 2 V/us from the core-off level,
-                // and a search started at once saw 0.02 to 1.4 mA of tail and took every cell.
+                // Let the tail reach the search current before the first strobe. A search started
+                // at once saw 0.02 to 1.4 mA of tail and took every cell.
                 CORE_START:
                     if (timer != 0) begin
                         timer <= timer - 16'd1;

@@ -73,6 +73,30 @@ def test_error_against_the_set_value():
     assert amplitude.error_pct(0.72) == pytest.approx(-10.0)
 
 
+# core start and settling
+
+def test_core_start_counts_whole_cycles_to_the_search_current():
+    time = np.linspace(0, 40 * amplitude.PERIOD, 40001)
+    tail = 2.8e-3 * (1 - np.exp(-time / (4 * amplitude.PERIOD)))
+    # 2% of the final current is reached after 4 ln 50 = 15.6 cycles, so the 17th cycle's mean is the first inside
+    assert amplitude.core_start(time, tail, 0.0, 40 * amplitude.PERIOD) == 17
+
+
+def test_core_start_needs_two_cycles():
+    time = np.linspace(0, 2e-9, 101)
+    with pytest.raises(MeasurementError):
+        amplitude.core_start(time, np.ones_like(time), 0.0, 1e-9)
+
+
+def test_settling_counts_the_last_cycle_outside():
+    peaks = 0.8 * np.array([1.10, 1.05, 0.98, 1.012, 1.009, 1.0, 0.995])
+    assert amplitude.settling(peaks, 0.8) == (4, pytest.approx(10.0))
+
+
+def test_settling_of_a_settled_loop_is_zero():
+    assert amplitude.settling(np.full(5, 0.8), 0.8) == (0, pytest.approx(0.0))
+
+
 # hand-over and pins
 
 def test_handover_step_has_its_sign():

@@ -4,6 +4,10 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
+# The sequencer's core-start and hand-over waits
+CORE_START_CYCLES = 42
+HANDOVER_CYCLES = 100
+
 OUTPUTS = ["precharge", "core_enable", "amp_enable", "sel_check", "cmp_clk", "clamp", "cp_enable",
            "detector_run", "gm_clear", "gm_run", "band_clear", "band_run", "gm_lock", "calibration_failure",
            "band_complete", "band_failed", "loss_seen", "reference_timeout"]
@@ -83,17 +87,19 @@ async def calibration_in_order(dut):
 
     # Gm search with the amplifier off, the clamp on and the pump off
     gm_start = stubs.first("gm_run")
+    dut._log.info(f"Gm search from cycle {gm_start}, {gm_start - core_on} cycles after the core start")
+    assert gm_start - core_on == CORE_START_CYCLES - 1
     gm_end = stubs.first("gm_run", 0, gm_start)
     assert all(row["amp_enable"] == 0 and row["clamp"] == 1 and row["cp_enable"] == 0
                for row in trace[gm_start:gm_end])
     strobes = sum(row["cmp_clk"] for row in trace[gm_start:gm_end + 2])
     assert strobes == 2
 
-    # Hand-over, then the check 128 cycles later
+    # Hand-over, then the check after the hand-over wait
     amp_on = stubs.first("amp_enable")
     check = stubs.first("sel_check")
     dut._log.info(f"amplifier enabled at {amp_on}, check tap selected at {check}")
-    assert check - amp_on == 128
+    assert check - amp_on == HANDOVER_CYCLES
     check_end = stubs.first("sel_check", 0, check)
     assert sum(row["cmp_clk"] for row in trace[check:check_end]) == 1
 

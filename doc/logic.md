@@ -47,9 +47,9 @@ After reset the core is off, the varactor's gates are precharged, the clamp is c
 
 1. It waits for reference good. If reference good has not risen 8192 cycles (65.5 µs) after the start, the reference timeout flag is set and the sequencer keeps waiting. No calibration runs while the reference is not good.
 2. It waits for the bias wait of register 7, so that the filtered references settle.
-3. It enables the core with no Gm cell, the band at code 8, the clamp closed, the pump off and the amplifier following fixed_bias, and waits 128 cycles while the amplifier slews core_bias from the core-off level to the search current.
+3. It enables the core with no Gm cell, the band at code 8, the clamp closed, the pump off and the amplifier following fixed_bias, and waits 42 cycles while core_bias, tied to fixed_bias while the amplifier is disabled, settles to the search current.
 4. The Gm search waits the detector wait, strobes the comparator, and enables one more cell while the peak is below the reference. It stops when the peak is above the reference or when all four cells are on, and sets gm_lock.
-5. amp_enable rises, and the amplitude loop settles for 128 cycles.
+5. amp_enable rises, and the amplitude loop settles for 100 cycles.
 6. The pass test selects the check tap, waits the detector wait and strobes the comparator. A peak below the check tap sets the calibration failure flag and stops the sequence.
 7. It waits the bias wait once more. The varactor's gates sit behind 0.5 MΩ, and their mean level drops by about 0.1 V as the oscillation builds and recovers with a time constant of about 4.5 µs, which leaves the frequency up to 100 MHz high meanwhile. The default wait of 8 µs leaves about 17 mV of that shift, under 20 MHz, which the band search's nearer-band choice and the varactor's tuning range absorb.
 8. The band search runs with the clamp closed. A band failure stops the sequence.
@@ -57,7 +57,7 @@ After reset the core is off, the varactor's gates are precharged, the clamp is c
 
 A stopped sequence leaves the core and the amplitude loop running, with the clamp closed and the pump off. Writing enable low and then high restarts the sequence from step 1 and clears the flags.
 
-With the defaults, the steps after reference good take about 1,000 cycles of bias wait, 128 cycles of core start, 160 to 200 cycles of Gm search, hand-over and pass test, 1,000 cycles of gate settling and 1,330 cycles of band search, about 29 µs in all, before the loop closes.
+With the defaults, the steps after reference good take about 1,000 cycles of bias wait, 42 cycles of core start, 140 to 190 cycles of Gm search, hand-over and pass test, 1,000 cycles of gate settling and 1,330 cycles of band search, about 29 µs in all, before the loop closes.
 
 ## Band search
 
