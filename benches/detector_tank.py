@@ -19,14 +19,21 @@ GM_CODE = 3
 CORE_START = 2.8e-3
 CORE_LIMITS = (0.5e-3, 6.0e-3)
 STEP = 5e-12
-STOP = 300e-9
-DETECTOR_WINDOW = 50e-9
+START = 40e-9
+REFINE = 45e-9
+STOP = 150e-9
+DETECTOR_WINDOW = 40e-9
 AMPLITUDE_WINDOW = 20e-9
+GATE_WINDOW = 10e-9
+GATE_SHIFT_GUESS = -0.1
 # peak - reference per volt of differential amplitude, from the detector bench
 DETECTOR_GAIN = 0.77
 BRACKET = 0.03
 RUNS = 4
 VECTORS = ["v(outp)", "v(outn)", "v(ct)", "v(peak)", "v(reference)", "v(vset)", "i(vvcore)"]
+HOLDS = {"peak": "peak", "trough": "xdet.trough", "shift": "xdet.shift"}
+GATES = ("xvco.xvaractor.gate_p", "xvco.xvaractor.gate_n")
+PRESET_VECTORS = VECTORS + [f"v({node})" for node in [HOLDS["trough"], HOLDS["shift"], *GATES]]
 
 
 BIAS = [
@@ -62,12 +69,16 @@ def bias_guess(setting):
     return guess
 
 
-def deck(vdd, vcore, core_current, levels=None):
+def deck(vdd, vcore, core_current, levels=None, presets=None, amplifier=True):
     """Circuit lines: the oscillator on the real bias, loaded by the divider and the detector.
 
-    levels holds the bias block's node voltages from bias_guess, or None.
+    levels holds the bias block's node voltages from bias_guess, or None. presets holds the
+    detector's hold nodes (peak, trough, shift) and the varactor gates (gates) at their
+    starting levels, or None for the plain operating point with the gates at vbias_var.
+    Without amplifier, amp_enable is low and the amplitude amplifier leaves peak alone.
     """
     levels = levels or {}
+    presets = presets or {}
     bits = {f"band{k}": (BAND >> k) & 1 for k in range(4)} | {f"gm_en{k}": (GM_CODE >> k) & 1 for k in range(4)}
     lines = [
         f".include {ROOT / 'spice' / 'vco.sp'}",
@@ -80,7 +91,7 @@ def deck(vdd, vcore, core_current, levels=None):
         "vprecharge precharge 0 0",
         "vsel_check sel_check 0 0",
         "vcmp_clk cmp_clk 0 0",
-        f"vamp_enable amp_enable 0 {vdd:g}",
+        f"vamp_enable amp_enable 0 {vdd if amplifier else 0:g}",
         *(f"v{name} {name} 0 {level * vdd:g}" for name, level in bits.items()),
         "* bias, with the pump's mirror as the load of its output",
         *BIAS,
@@ -115,9 +126,14 @@ def deck(vdd, vcore, core_current, levels=None):
     if levels:
         vmid, vbias_var = levels["vmid_clamp"], levels["vbias_var"]
         held = [f"v(xvco.xvaractor.xvar_{side}.p2)={vmid:.5f}" for side in "pn"]
-        held += [f"v(xvco.xvaractor.gate_{side})={vbias_var:.5f}" for side in "pn"]
+        held += [f"v({node})={presets.get('gates', vbias_var):.5f}" for node in GATES]
         held += [f"v(vmid_clamp)={vmid:.5f}", f"v(vbias_var)={vbias_var:.5f}"]
         lines.append(" ".join([".ic"] + held))
+
+    # Start the hold nodes where the swing holds them, so that the operating point puts the
+    # taps, the shift amplifier and the amplitude amplifier at their settled levels
+    if "peak" in presets:
+        lines.append(" ".join([".ic"] + [f"v({node})={presets[name]:.5f}" for name, node in HOLDS.items()]))
     guessed = [f"v({name})={value:.5f}" for name, value in sorted(levels.items()) if name not in ("vmid_clamp", "vbias_var")]
     lines += [" ".join([".nodeset"] + guessed[start:start + 8]) for start in range(0, len(guessed), 8)]
     return "\n".join(lines)
@@ -196,15 +212,76 @@ def next_current(core_current, result, target):
     return min(max(wanted, CORE_LIMITS[0]), CORE_LIMITS[1])
 
 
-def run(setting, core_current, index, guess):
-    body = deck(setting["vdd"], setting["vcore"], core_current, guess)
+def settled(first, second, third):
+    """Level that three equally spaced samples of an exponential approach head for (Aitken).
+
+    An approach that does not shrink steadily keeps its last sample.
+    """
+    step, last = second - first, third - second
+    if step * last <= 0 or abs(last) >= 0.9 * abs(step):
+        return third
+    return third + last * last / (step - last)
+
+
+def cycle_mean(time, value, end, period):
+    return waveform.average(time, value, end - period, end)
+
+
+def hold_levels(data, stop, vbias_var, gates):
+    """Presets for the next run from this one: hold levels, gates, and the gates' residual.
+
+    Each hold node is averaged over the cycle before a third, two thirds and all of the run,
+    and Aitken's rule gives the level it approaches. The gates' mean over the last
+    GATE_WINDOW, less vbias_var, moves their preset the other way.
+    """
+    time = data["time"]
+    stop = min(stop, time[-1])
+    differential = data["v(outp)"] - data["v(outn)"]
+    period = 1 / waveform.frequency(time, differential, level=0.0, start=stop - GATE_WINDOW, stop=stop)
+    presets = {}
+    for name, node in HOLDS.items():
+        samples = [cycle_mean(time, data[f"v({node})"], stop * (share / 3), period) for share in (1, 2, 3)]
+        presets[name] = settled(*samples)
+
+    mean = sum(waveform.average(time, data[f"v({node})"], stop - GATE_WINDOW, stop) for node in GATES) / len(GATES)
+    residual = mean - vbias_var
+    presets["gates"] = gates - residual
+    return presets, residual
+
+
+def moved(presets, change):
+    """Presets for a run whose differential amplitude is change higher, at the same common mode."""
+    return presets | {"peak": presets["peak"] + change / 2, "trough": presets["trough"] - change / 2,
+                      "shift": presets["shift"] - change / 2}
+
+
+def preset(setting, core_current, name, guess, presets, stop):
+    """One run with the amplitude amplifier off, and the presets that it gives for the next.
+
+    The amplifier's first stage settles over microseconds after its inputs move, and its input
+    pair's gate capacitance then carries a current into peak that holds peak several
+    millivolts low. With amp_enable low the pair sees fixed_bias, and peak is left alone.
+    """
+    body = deck(setting["vdd"], setting["vcore"], core_current, guess, presets, amplifier=False)
+    data, _ = ngspice.run(name, body, setting["dir"], PRESET_VECTORS, f"tran {STEP:g} {stop:g} 0 {STEP:g}",
+                          includes=[setting["header"], setting["netlist"]], save_only=True)
+    gates = (presets or {}).get("gates", guess["vbias_var"])
+    levels, residual = hold_levels(data, stop, guess["vbias_var"], gates)
+    print("  presets " + ", ".join(f"{name} {value * 1e3:.2f}" for name, value in levels.items()) + " mV", flush=True)
+    return levels, residual
+
+
+def run(setting, core_current, index, guess, presets):
+    """A measured run from the presets, with its figures and the presets for the next run."""
+    body = deck(setting["vdd"], setting["vcore"], core_current, guess, presets)
     name = f"tank_{index}_{core_current * 1e6:.0f}ua"
-    data, _ = ngspice.run(name, body, setting["dir"], VECTORS, f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-                          includes=[setting["header"], setting["netlist"]])
+    data, _ = ngspice.run(name, body, setting["dir"], PRESET_VECTORS, f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                          includes=[setting["header"], setting["netlist"]], save_only=True)
     result = measure(data)
+    result["presets"], result["gate_residual_v"] = hold_levels(data, STOP, guess["vbias_var"], presets["gates"])
     print(f"  core {core_current * 1e3:.3f} mA: {result['amplitude_v'] * 1e3:.1f} mV differential, "
           f"peak - reference {result['difference_v'] * 1e3:+.2f} mV, "
-          f"{result['frequency_hz'] / 1e9:.3f} GHz", flush=True)
+          f"{result['frequency_hz'] / 1e9:.3f} GHz, gates {result['gate_residual_v'] * 1e3:+.1f} mV", flush=True)
     return result
 
 
@@ -214,11 +291,16 @@ def main():
 
     guess = bias_guess(setting)
 
-    # bracket the balance, each run aimed from the last
+    # find the hold levels from the plain operating point
     current = CORE_START
+    presets, residual = preset(setting, current, "start", guess, {"gates": guess["vbias_var"] - GATE_SHIFT_GUESS}, START)
+    print(f"  start: gates {residual * 1e3:+.1f} mV from vbias_var", flush=True)
+
+    # bracket the balance, each run aimed and preset from the last
     results = []
     for index in range(RUNS):
-        result = run(setting, current, index, guess)
+        presets, residual = preset(setting, current, f"refine_{index}", guess, presets, REFINE)
+        result = run(setting, current, index, guess, presets)
         results.append(result)
         points = [(r["amplitude_v"], r["difference_v"]) for r in results]
         if any(d < 0 for _, d in points) and any(d >= 0 for _, d in points):
@@ -226,6 +308,7 @@ def main():
         estimate = result["amplitude_v"] - result["difference_v"] / DETECTOR_GAIN
         side = 1 + BRACKET if result["difference_v"] < 0 else 1 - BRACKET
         current = next_current(current, result, estimate * side)
+        presets = moved(result["presets"], estimate * side - result["amplitude_v"])
     else:
         raise waveform.MeasurementError(f"no bracket of the balance in {RUNS} runs")
 

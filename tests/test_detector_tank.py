@@ -113,3 +113,22 @@ def test_next_current_scales_the_whole_tail():
     assert tank.next_current(2.8e-3, result, 5.0) == tank.CORE_LIMITS[1]
     with pytest.raises(waveform.MeasurementError):
         tank.next_current(2.8e-3, {"supply_a": 0.0, "amplitude_v": 0.79}, 0.82)
+
+
+def test_settled_finds_the_level_of_an_exponential_approach():
+    level, start, ratio = 0.43, 0.40, 0.6
+    samples = [level - (level - start) * ratio ** k for k in (1, 2, 3)]
+    assert tank.settled(*samples) == pytest.approx(level, abs=1e-12)
+
+
+def test_settled_keeps_the_last_sample_when_the_approach_does_not_shrink():
+    assert tank.settled(0.40, 0.41, 0.425) == 0.425
+    assert tank.settled(0.40, 0.41, 0.405) == 0.405
+
+
+def test_moved_opens_peak_and_trough_about_their_common_mode():
+    presets = {"peak": 0.45, "trough": 0.05, "shift": 0.30, "gates": 1.1}
+    moved = tank.moved(presets, 0.02)
+    assert moved["peak"] - moved["trough"] == pytest.approx(0.42)
+    assert moved["shift"] == pytest.approx(0.29)
+    assert moved["gates"] == 1.1

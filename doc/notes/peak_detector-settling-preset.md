@@ -41,4 +41,33 @@ The three-temperature bench took 621 s of CPU at tt and 603 s at ss_hot before, 
 
 ## The tank bench
 
-detector_tank is unchanged. The same presets on the tank bench, run at tt, 27 C with that corner's header and netlist outside signoff (extrapolating runs of 36 and 30 ns before the first measured run and of 30 ns before the second, measured runs of 50 ns), cut the CPU at tt, 27 C from about 315 s (a third of the 945 s of the three temperatures) to 102 s, but moved detector_tank_tracking from +0.61% to +0.87%, and d still drifted by 0.65 mV over the last 20 ns of the first measured run. The 300 ns figure of the tank bench is itself not settled. From the runs of `signoff sim signoff/alktankclock.toml detector_tank --corner tt`, with the windows ending at 250, 275 and 300 ns, it reads +0.74, +0.69 and +0.61% at 27 C and +0.38, +0.33 and +0.27% at 125 C. The oscillator drifts from 3.940 to 3.936 GHz and from 798 to 795 mV between 80 and 180 ns, while the reference slews down, and peak keeps rising by about 0.3 mV in 20 ns after 240 ns. That slow part is not in the detector's hold nodes, and its source has not been found, so the tank bench keeps its 300 ns until it is.
+The tank bench's 300 ns figure is not settled, for two reasons found at tt, 27 C on the schematic with the drawn core.
+
+The amplitude amplifier on peak is the slow part. In this bench its output drives only 1 pF, so it is open-loop and saturated, and its first stage (o1 on the 1.47 pF Miller capacitor, the sources on 127 kOhm) drifts for about a microsecond after its inputs move. The input device's gate current reaches peak through the select switch and the 100 kOhm gate resistor and holds peak 3 to 5 mV below its level. On a 4 GHz sine at 0.425 V a side, peak was settled by 160 ns with no load or with the comparator alone, and with the amplifier on it read 430.9 mV at 160 ns and 435.25 mV at 1 us against 435.28 mV. On the tank, peak less the crest moved from -664.3 mV at 240 ns to -659.6 mV at 1.16 us while the crest stayed within 2 mV.
+
+The varactor gates start at vbias_var. When the swing builds, the outputs' mean falls by about 110 mV and the gates follow through the coupling capacitors to about 104 mV below vbias_var, from which they return through 0.5 MOhm over microseconds. Every 300 ns run therefore oscillates near 3.94 GHz rather than the 3.85 GHz of the settled tank at tt, 27 C.
+
+The earlier preset trial failed on both. Its extrapolating runs read peak while the amplifier pulled it, and its 50 ns measured runs ended inside the recovery from the tank's start, in which peak and trough drift on their sinks until the swing builds and then return with a time constant of 30 to 35 ns.
+
+| Run, tt, 27 C | Balance estimate (mV) | Tracking (%) |
+|---|---|---|
+| Bench as it was, 300 ns | 812.7 | +0.61 |
+| Plain start, one current, 600 to 1160 ns | 809.7 | +0.24 |
+| Hold nodes and gates preset, one current, 200 to 580 ns | 810.6 | +0.34 |
+| Preset bench, 150 ns measured runs | 810.1 | +0.28 |
+
+The single-current estimates extrapolate to the balance at 0.776 V/V.
+
+## The tank bench as built
+
+Each run of the tank bench now starts with two short runs with the amplitude amplifier disabled, of 40 and 45 ns. From each, the hold nodes (peak, trough and shift) are averaged over the cycle before a third, two thirds and all of the run, and Aitken's rule gives the level each approaches. The varactor gates' preset is moved against their residual from vbias_var. The measured runs start from those presets by `.ic`, with the amplifier enabled, and last 150 ns, read over their last 40 ns. Each corner and temperature computes its own presets.
+
+Both benches were run on the same tree by `signoff sim signoff/alktankclock.toml detector_tank --corner tt,ss_hot,ff_cold -j 3` (schematic, with the drawn core, this machine at a load of 3 to 6):
+
+| Corner | 300 ns bench, tracking at -40 / 27 / 125 C (%) | Preset bench (%) |
+|---|---|---|
+| tt | +0.734 / +0.612 / +0.272 | +0.262 / +0.282 / +0.083 |
+| ss_hot | -0.197 / -0.270 / -0.635 | -0.656 / -0.609 / -0.860 |
+| ff_cold | +1.471 / +1.428 / +1.181 | +1.219 / +1.185 / +1.046 |
+
+The preset bench's figures sit 0.14 to 0.47 points below the 300 ns bench's at every point, which is the amplifier's pull on peak and the tank's start that the 300 ns runs had not left behind. At tt, 27 C the preset bench reads within 0.1 points of runs of 600 ns to 1.2 us. The nine runs took 1,751 s of CPU against 2,545 s for the 300 ns bench, about 9.7 against 14.1 CPU-minutes a corner, which is still above the bench's share of its budget (15 a corner with the detector deck's 3.5). Most of what is left is the 30 to 35 ns in which the hold and tap nodes recover after each start of the tank.
