@@ -49,3 +49,13 @@ The landed tree's clean-clone CI took 7,131 s and 853 CPU-minutes, and a profile
 - Every bench but the amplitude samples and the detector on the tank runs at normal priority, so that the short benches end early; each time-out is a hang guard. In the earlier profile the niced flow bench had reached its 60-minute time-out behind the loop and the amplitude samples.
 
 The clean-clone run of 1a4d24a (`../shared/tools/ci-profile` over `.ci/run`, empty HOME) passed in 5,478 s with 659.5 CPU-minutes: the spec check 5,215 s and the four faults 217 s. The three loop runs ended about 65 minutes in, and the fifteen niced amplitude samples, 18 to 19 CPU-minutes each, ended the spec check at about 87 minutes. The README's CI time section has the table by bench and corner. What is left is mostly the amplitude samples (279 CPU-minutes, the calibration's fixed waits) and the loop (143).
+
+## The calibration's waits and the short benches
+
+The next cuts went after the amplitude samples, the loop's preset and the short benches:
+- The core start's wait fell from 128 to 42 reference cycles and the hand-over's from 128 to 100, each sized from the measured settling at the slowest corner (`doc/notes/amplitude-waits.md`). A switch ties core_bias to fixed_bias while the amplitude amplifier is disabled, so the core no longer waits for the follower's slew. Each sample simulates about 1.8 µs instead of 2.6 µs.
+- The loop's 100 ns placement run became a 55.5 ns preset run, and the whole run places its own reference at a stop before the step. The model's block runs carry the gates' preset from run to run, as the plant bench's do (`doc/notes/loop-cpu-budget.md`).
+- The PFD's five wide-flag cases run as decks of their own at up to 20 ps a step, pump_off runs on trap at up to 100 ps, the pump sweeps in 50 mV steps, and the spur bench carries the gates' preset and predicts the band (`doc/notes/short-benches-cost.md`).
+- The detector on the tank presets its hold nodes and the varactor gates from two short runs with the amplitude amplifier disabled, and its measured runs last 150 ns instead of 300 ns (`doc/notes/peak_detector-settling-preset.md`).
+
+The clean-clone run of 97748d8 ended in 3,971 s with 466.7 CPU-minutes: the spec check 3,739 s and the four faults 201 s. The amplitude samples took 11.3 to 13.7 CPU-minutes each (18 to 19 before), the loop 32.8 to 38.8 a corner (44.7 to 49.9), detector_tank 14.3 to 15.4 a corner (21 to 27), and the PFD's group 5.8 to 6.9 (13.7 to 16.0). That run gave SIGNOFF FAIL on one row, amplitude_core_start, whose pending line was not under the key that signoff reads; every other row and fault passed.
