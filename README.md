@@ -224,7 +224,7 @@ The extraction adds 141 fF of wiring on outp, 140 fF on outn and 165 fF on ct (1
 
 ## The regulator
 
-`spice/ldo.sp` makes vcore from vdd with a PMOS pass device (3000/0.35 µm, low threshold) driven by a five-transistor error amplifier (160 µA, low-threshold NMOS inputs, mirror loads on vdd). The amplifier compares vref (0.75 V from the bias block's bandgap, filtered at about 100 kHz) with half of vcore. The divider's top resistor is 3% short, which takes out the amplifier's systematic offset of about 10 mV at the input, so vcore sits at 1.505 to 1.512 V. The output capacitor is twelve 17 pF MIM plates behind about 100 Ω, whose zero near 8 MHz restores the loop's phase, with 4 pF directly on vcore for the core's second harmonic. The pass gate's own capacitance is the dominant pole. The amplifier's loads are referred to vdd, so the gate follows the supply's ripple, and what the loop must cancel is the ripple that the pass device's output conductance (about 5 mS at 0.21 V across it) lets through. The design steps are in `doc/notes/regulator-ripple-rejection.md`.
+`spice/ldo.sp` makes vcore from vdd with a PMOS pass device (3000/0.35 µm, low threshold) driven by a five-transistor error amplifier (160 µA, low-threshold NMOS inputs, mirror loads on vdd). The amplifier compares vref (0.75 V from the bias block's bandgap, filtered at about 100 kHz) with half of vcore. The divider's top resistor is 3% short, which takes out the amplifier's systematic offset of about 10 mV at the input, so vcore sits at 1.505 to 1.512 V at the three sign-off corners. The output capacitor is twelve 17 pF MIM plates behind about 100 Ω, whose zero near 8 MHz restores the loop's phase, with 4 pF directly on vcore for the core's second harmonic. The pass gate's own capacitance is the dominant pole. The amplifier's loads are referred to vdd, so the gate follows the supply's ripple, and what the loop must cancel is the ripple that the pass device's output conductance (about 5 mS at 0.21 V across it) lets through. The design steps are in `doc/notes/regulator-ripple-rejection.md`.
 
 The `ldo` bench (`benches/ldo.sp`) feeds the regulator and the whole bias block from one supply with 1 MHz ripple, so the ripple reaches vref through the bias block's own divider and filter. The load is the extracted core and its coil at band 8 with one Gm cell on and the amplitude amplifier following fixed_bias, the calibration's state during the Gm search. The bench shorts the tank, so the core draws its DC current without oscillating, and leaves out the varactor, which has no path to vcore but through the tank and whose model overflows in this bench's operating points. The loop gain is measured by breaking the reference input and taking the divider's response. A current load beside the core sets the load range (1.5 mA with the core off, 7.6 mA with it on).
 
@@ -239,7 +239,7 @@ The `ldo` bench (`benches/ldo.sp`) feeds the regulator and the whole bias block 
 
 These figures come from the ldo bench in the clean-clone CI run of 30fcceb, with the regulator, the bias block and the amplifier on their schematics and the core extracted. Since that commit the bench sets its current load again at 1.71 V, where the core draws less; before, the load there was 7.42 mA at ff_cold and the fall 5.5 mV.
 
-With the core off, nothing but the divider's 7.5 µA loads the regulator, and at 125 °C the pass device's leakage lifts vcore to 1.67 V. The core pulls it back once it is enabled. The regulator draws about 0.2 mA of its own from vdd. It is placed in `spice/pll.sp`, so it feeds the core in the loop and amplitude benches. The oscillator's block benches (vco, spur, detector_tank, model) still feed the core from the corner's bench supply (1.425, 1.5 and 1.575 V), which brackets the regulator's output, and the loop bench measures the blocks for its model on the regulator's output at its corner. Both are listed in `signoff/pending`, with the regulator's noise, which the noise budget leaves out.
+With the core off, nothing but the divider's 7.5 µA loads the regulator, and at 125 °C the pass device's leakage lifts vcore, to 1.67 V at ss_hot. At the fast corner and 125 °C the leakage also exceeds the core's lighter loads, so vcore sits above its set level with the core running and rises to the supply with the core off. The core pulls it back once it is enabled. The regulator draws about 0.2 mA of its own from vdd. It is placed in `spice/pll.sp`, so it feeds the core in the loop and amplitude benches. The oscillator's block benches (vco, spur, detector_tank, model) still feed the core from the corner's bench supply (1.425, 1.5 and 1.575 V), which brackets the regulator's output, and the loop bench measures the blocks for its model on the regulator's output at its corner. Both are listed in `signoff/pending`, with the regulator's noise, which the noise budget leaves out.
 
 ## The logic's flow
 
@@ -276,7 +276,7 @@ The logic bench (`benches/logic.py`) closes `pll_ctrl` around the same plant wit
 
 ## Open items
 
-Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. Every row of the specification is built and measured. The open items are the corner crossings outside CI, the spur bench's stand-in for the core's centre tap, the block benches' bench supply for the core, the regulator's noise in the noise budget, the missed stretch row phase_noise, the spread of vcore with mismatch, the loop bench's servo that places the last fraction of a millivolt of its preset, the core start that takes more than the 16 cycles asked at tt and ss_hot, the amplitude loop's margin judged on the typical corner's stand-in at every corner, the two time-step stops of the loop's decks whose causes were not found, the vco bench's sweep without the divider's converters, and CI's time against its budget.
+Every row, cell and fault not yet met or built stands in `signoff/pending` with its reason, and CI prints that list before it runs the tests. Every row of the specification is built and measured. The open items are the corner crossings outside CI, the spur bench's stand-in for the core's centre tap (in the whole loop on transistors the reference spur is higher than the spur bench's figure, though within the specification's -40 dBc), the block benches' bench supply for the core, the regulator's noise in the noise budget, the missed stretch row phase_noise, the spread of vcore with mismatch, the loop bench's servo that places the last fraction of a millivolt of its preset, the core start that takes more than the 16 cycles asked at tt and ss_hot, the amplitude loop's margin judged on the typical corner's stand-in at every corner, the two time-step stops of the loop's decks whose causes were not found, the vco bench's sweep without the divider's converters, and CI's time against its budget.
 
 ## References
 

@@ -251,7 +251,7 @@ Every row, block and fault that is not yet met or built is listed with its reaso
 The items that stand there at the run named above:
 
 - The stretch row phase_noise is missed: -99.9 dBc/Hz at 1 MHz at tt against -110 dBc/Hz (model, estimate).
-- With the kit's mismatch on every device, vcore in the amplitude bench's fifteen samples (schematic, vco_core extracted) spans 1.458 to 1.590 V, against 1.505 to 1.512 V without mismatch. The amplitude holds in every sample.
+- With the kit's mismatch on every device, vcore in the amplitude bench's fifteen samples (schematic, vco_core extracted) spans 1.458 to 1.590 V, against 1.505 to 1.512 V at the sign-off corners without mismatch. The amplitude holds in every sample.
 - The block benches of the oscillator and the dividers feed the core from a bench supply at 1.425, 1.5 and 1.575 V rather than from the regulator, and the noise budget leaves out the regulator's noise.
-- The spur bench holds the tank's centre tap with an ideal stand-in for the core.
+- The spur bench holds the tank's centre tap with an ideal stand-in for the core. In the whole loop on transistors the reference spur is higher than the spur bench's figure, though within the specification's -40 dBc.
 - The corner crossings outside CI (`doc/crossings.md`) were run on the schematic core, and four of them miss rows there.
