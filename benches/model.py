@@ -21,7 +21,15 @@ def main():
     report("bw_mhz", loop["bandwidth_hz"] / 1e6,
            "model: open-loop unity-gain frequency, linearised at the lock point with the gate-bias doublet")
     report("pm_deg", loop["margin_deg"], "model: phase margin at that frequency, half a reference period of delay included")
-    report("kvco_mhz_per_v", loop["kvco_hz_per_v"] / 1e6, "oscillator runs either side of the lock voltage")
+    report("kvco_mhz_per_v", loop["kvco_hz_per_v"] / 1e6, "oscillator runs either side of the lock voltage, gates at their bias")
+    report("kvco_free_mhz_per_v", loop["kvco_free_hz_per_v"] / 1e6,
+           "vtune step of 60 mV about the lock voltage on the oscillating tank, gates free, read 8 to 28 ns after it")
+    report("kvco_loop_mhz_per_v", loop["kvco_loop_hz_per_v"] / 1e6,
+           "the model's gain above the gates' pole: Kvco less the gates' share of the step")
+    report("step_gain_error_pct", 100 * (loop["kvco_loop_hz_per_v"] / loop["kvco_free_hz_per_v"] - 1),
+           "the model's gain above the gates' pole against the stepped oscillator's")
+    report("gate_share_pct", 100 * loop["gate_share"], "share of the vtune step that the gates follow, oscillating tank")
+    report("gate_share_resting_pct", 100 * loop["gate_share_resting"], "the same share from the AC run on a resting tank")
     report("lock_vtune_v", loop["vtune_v"])
     report("band", loop["band"])
     report("icp_ua", loop["icp_a"] * 1e6)

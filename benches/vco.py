@@ -117,7 +117,7 @@ def nodeset(guess):
 
 def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=None,
          gate_preset=None, ripple=0.0, temperature=None, guess=None, vbias_var=None, operating=None,
-         converters=True):
+         converters=True, vtune_step=None):
     """Circuit lines of the oscillator with the real bias block and its real loads.
 
     The core tail comes from the bias block's fixed_bias (the search current) unless
@@ -131,7 +131,8 @@ def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=N
     replaces the guess as .nodeset, so that the point converges in a few Newton steps where
     it otherwise falls back on gmin stepping. Without converters, the divider's outputs drive
     no CML-to-CMOS converter: the tank sees the same divider input, the 48 band points at tt
-    moved by 0.04 MHz on average, and a run took about a fifth less CPU.
+    moved by 0.04 MHz on average, and a run took about a fifth less CPU. vtune_step, a pair
+    (time, volts), steps vtune by volts over 100 ps from that time.
     """
     band_pins = " ".join("vdd" if level else "0" for level in _bits(band))
     gm_pins = " ".join("vdd" if level else "0" for level in _bits(gm_code))
@@ -149,7 +150,9 @@ def deck(vdd, vcore, band, vtune, gm_code=GM_ALL, core_current=None, core_bias=N
         ".option method=trap rshunt=1e15",
         f"vsupply vdd 0 {supply}",
         f"vcore vcore 0 {vcore:g}",
-        f"vtune vtune 0 dc {vtune:.6g} ac 0",
+        (f"vtune vtune 0 dc {vtune:.6g} ac 0" if vtune_step is None else
+         f"vtune vtune 0 pwl(0 {vtune:.6g} {vtune_step[0]:g} {vtune:.6g} {vtune_step[0] + 100e-12:g} "
+         f"{vtune + vtune_step[1]:.6g})"),
         "vprecharge precharge 0 0",
         f"xvco outp outn ct vtune vbias_var precharge {core_pins} {gm_pins} {band_pins} vcore vdd 0 vco",
 

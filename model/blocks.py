@@ -27,7 +27,6 @@ TUNING = (0.3, 0.45, 0.65, 0.8, VMID, 0.9, 1.05, 1.25, 1.4)
 # the other temperatures' tables serve the ramps, which stay near the lock voltage
 SIDE_TUNING = (0.45, 0.65, 0.8, VMID, 0.9, 1.05, 1.25)
 WINDOW = (0.45, 1.25)
-GATE_OFFSET = 0.4      # vbias_var above vmid, a starting guess only
 KIT_VARACTOR_NODE = "p2"   # internal node of the kit's varactor model, near the well's voltage
 SET_AMPLITUDE = 0.8
 SEARCH_BAND = 8
@@ -61,6 +60,13 @@ BAND_MARGIN = 0.25     # of a band step: a neighbour predicted closer than this 
 KVCO_GUESS = 800e6
 KVCO_STEP = 0.05
 LOCK_TRIALS = 4
+# A vtune step on the oscillating tank, after the regular run's window. The loop crosses unity at
+# a few MHz, far above the gates' pole near 36 kHz, so its gain is the one with the gates free. The
+# read starts once the amplitude has settled from the step and ends long before the gates' pole.
+STEP_AT = vco.STOP
+STEP_SIZE = 0.06       # split -30 and +30 mV about the lock voltage
+STEP_READ = (8e-9, 28e-9)
+STEP_TRIALS = 3
 
 
 # netlist helpers
@@ -357,6 +363,56 @@ def lock_point(runs, band, gm_code):
             "points": [(result["vtune_v"], result["frequency_hz"]) for result in points.values()]}
 
 
+def stepped_gain(runs, band, vtune, gm_code):
+    """The gates' share of a vtune step and the gain with the gates free, on the oscillating tank.
+
+    Two runs start alike at vtune, preset as the nearest settled run, and step vtune down and up
+    by half of STEP_SIZE. The varactor then sees vtune less the gates' share, which in the
+    oscillating tank follows the C-V curve averaged over the swing, not its resting value.
+    """
+    corner = runs.corner
+    temperature = corner["temp"]
+    header = runs.header(temperature)
+    bias = runs.vbias_var(temperature)
+    preset = bias + runs._offset(temperature, band, vtune, gm_code)
+    guess = vco.bias_guess(header, corner["netlist"], corner["vdd"], corner["dir"])
+    operating = None
+    if runs.carry_operating and temperature not in runs.no_operating:
+        operating = runs._operating(temperature, band, vtune, gm_code)
+    gates = [f"v({node})" for node in vco.GATES]
+    vectors = ["v(outp)", "v(outn)", "i(vtune)"] + gates
+    stop = STEP_AT + STEP_READ[1]
+    analysis = f"tran {vco.STEP:g} {stop:g} 0 {vco.STEP:g}"
+
+    def one(trial, sign):
+        name = f"step_t{temperature:g}_b{band}_v{vtune:.4f}_g{gm_code}_{'up' if sign > 0 else 'down'}_{trial}"
+        body = vco.deck(corner["vdd"], corner["vcore"], band, vtune, gm_code, gate_preset=preset, guess=guess,
+                        vbias_var=bias, operating=operating, vtune_step=(STEP_AT, sign * STEP_SIZE / 2))
+        data, _ = ngspice.run(name, body, corner["dir"], vectors, analysis, includes=[header, corner["netlist"]])
+        with runs.lock:
+            runs.simulations += 1
+        return {"time": data["time"], "differential": data["v(outp)"] - data["v(outn)"],
+                "gates": 0.5 * (data[gates[0]] + data[gates[1]]), "tank": 0.5 * (data["v(outp)"] + data["v(outn)"]),
+                "current": -data["i(vtune)"]}
+
+    for trial in range(STEP_TRIALS):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            low, high = pool.map(lambda sign: one(trial, sign), (-1, 1))
+        residual = waveform.average(low["time"], low["gates"], STEP_AT - vco.MEASURE, STEP_AT) - bias
+        if abs(residual) <= SETTLE_TOLERANCE:
+            break
+        preset -= residual / SETTLE_GAIN
+    else:
+        raise ngspice.SimulationError(f"vtune step: the gates stayed {residual * 1e3:.1f} mV from vbias_var "
+                                      f"after {STEP_TRIALS} pairs of runs")
+    gain = fits.step_gain(low, high, STEP_SIZE, STEP_AT + STEP_READ[0], stop)
+    runs.log(f"  vtune step of {STEP_SIZE * 1e3:.0f} mV about {vtune - residual:.4f} V: gates follow "
+             f"{gain['share'] * 100:.2f}%, the tank's common mode {-gain['tank_share'] * 100:.2f}%, "
+             f"{gain['gain_hz_per_v'] / 1e6:.1f} MHz/V with the gates free, {gain['load_f'] * 1e12:.3f} pF of load",
+             flush=True)
+    return dict(gain, vtune_v=vtune - residual, gate_residual_v=residual)
+
+
 def small_signal(corner, log=print):
     """What the linearised loop needs at the corner's lock point, from short runs of the blocks."""
     log(f"model small-signal blocks at {corner['name']}: vdd {corner['vdd']} V, {corner['temp']:g} C", flush=True)
@@ -368,10 +424,12 @@ def small_signal(corner, log=print):
     log(f"  band {band} locks at {point['vtune_v']:.4f} V, Kvco {point['kvco_hz_per_v'] / 1e6:.1f} MHz/V, "
         f"{runs.simulations} oscillator runs", flush=True)
     vtune = point["vtune_v"]
-    params = {"varactor": varactor_node(corner, vtune), "filter": loop_filter(corner, vtune)}
+    step = stepped_gain(runs, band, vtune, gm_code)
+    resting = varactor_node(corner, vtune)
+    params = {"varactor": fits.swing_varactor(resting, step["share"], step["load_f"]), "filter": loop_filter(corner, vtune)}
     pump_figures = pump(corner)
     params["pump"] = {"up_a": pump_figures["up_a"], "down_a": pump_figures["down_a"]}
-    return params, dict(point, gm_code=gm_code, oscillator_runs=runs.simulations)
+    return params, dict(point, gm_code=gm_code, oscillator_runs=runs.simulations, step=step, resting_varactor=resting)
 
 
 def search(corner):
@@ -456,14 +514,19 @@ def varactor_node(corner, vtune):
     missing = set(ports) - set(nodes)
     if missing:
         raise ngspice.SimulationError(f"varactor port {', '.join(sorted(missing))} is not known to the model bench")
+    guess = vco.bias_guess(corner["header"], corner["netlist"], corner["vdd"], corner["dir"])
+    outputs = ("vmid", "vmid_clamp", "vbias_var", "vset", "vref", "ref_good")
     lines = bias_lines(corner["vdd"]) + [
         "vtank tank 0 0.7",
         f"vtune vtune 0 dc {vtune:.4f} ac 1",
         "xvar " + " ".join(nodes[port] for port in ports) + " varactor",
         # The kit's varactor evaluates a cosh that overflows when the operating point's first
-        # Newton steps start from ground, so its gates and inner nodes start near their levels.
-        ".nodeset " + " ".join([f"v(xvar.{name})={vtune + GATE_OFFSET:.3f}" for name in sorted(gates)]
+        # Newton steps start from ground, so its gates and inner nodes start near their levels,
+        # and the bias block from its own operating point: without the latter the point fell
+        # back on gmin stepping at ss and -40 C, which overflowed.
+        ".nodeset " + " ".join([f"v(xvar.{name})={guess['vbias_var']:.4f}" for name in sorted(gates)]
                                + [f"v(xvar.{device}.{KIT_VARACTOR_NODE})={vtune:.4f}" for device in devices]),
+        *vco.nodeset({name: value for name, value in guess.items() if name.startswith("xbias.") or name in outputs}),
         ".options method=trap rshunt=1e15",
     ]
     control = "let admittance = -i(vtune)\nlet gate = v(xvar." + gate + ")"
@@ -686,7 +749,9 @@ def measure(corner, log=print, every_temperature=True, runs=None):
     vtune = loop.lock_voltage(band, corner["temp"])
     log(f"  band {band} locks at {vtune:.4f} V at {corner['temp']:g} C", flush=True)
 
-    params["varactor"] = varactor_node(corner, vtune)
+    resting = varactor_node(corner, vtune)
+    step = stepped_gain(runs or Oscillator(corner, log), band, vtune, gm_code)
+    params["varactor"] = fits.swing_varactor(resting, step["share"], step["load_f"])
     params["filter"] = loop_filter(corner, vtune)
     pump_figures = pump(corner)
     step = PFD_STEP if runs is None else PLANT_STEP
@@ -704,7 +769,7 @@ def measure(corner, log=print, every_temperature=True, runs=None):
     params["bias"] = {"vmid_v": VMID, "vdd_v": corner["vdd"], "ref_good_s": 5e-6}
     validate(params)
     figures = {"band": band, "vtune_v": vtune, "gm_code": gm_code, "tanks": tanks, "pump": pump_figures, "pfd": pfd_figures,
-               "dividers": divider_figures}
+               "dividers": divider_figures, "step": step, "resting_varactor": resting}
     return params, figures
 
 

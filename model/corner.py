@@ -53,7 +53,12 @@ def small_signal(corner, log=print):
     log(f"  lock point: band {point['band']}, {point['vtune_v']:.4f} V, Kvco {point['kvco_hz_per_v'] / 1e6:.1f} MHz/V, "
         f"Icp {icp * 1e6:.1f} uA", flush=True)
     _log_network(params, log)
-    return params, dict(point, icp_a=icp, bandwidth_hz=bandwidth, margin_deg=margin)
+    resting = point["resting_varactor"]
+    gains = {"gate_share": point["step"]["share"],
+             "gate_share_resting": resting["c_var_f"] / (resting["c_var_f"] + resting["c_couple_f"]),
+             "kvco_free_hz_per_v": point["step"]["gain_hz_per_v"],
+             "kvco_loop_hz_per_v": point["kvco_hz_per_v"] * (1 - point["step"]["share"])}
+    return params, dict(point, icp_a=icp, bandwidth_hz=bandwidth, margin_deg=margin, **gains)
 
 
 def _log_network(params, log):
@@ -61,7 +66,8 @@ def _log_network(params, log):
         f"C2 {params['filter']['c2_f'] * 1e12:.3f} pF, R3 {params['filter']['r3_ohm']:.0f} Ohm", flush=True)
     var = params["varactor"]
     log(f"  varactor node: well {var['c_well_f'] * 1e12:.3f} pF, varactor {var['c_var_f'] * 1e12:.3f} pF, "
-        f"coupling {var['c_couple_f'] * 1e12:.2f} pF, gate bias {var['r_gate_ohm'] / 1e3:.0f} kOhm", flush=True)
+        f"coupling {var['c_couple_f'] * 1e12:.2f} pF, gate bias {var['r_gate_ohm'] / 1e3:.0f} kOhm, "
+        f"tank common mode {-var['tank_share'] * 100:.2f}% of vtune", flush=True)
 
 
 def noise(corner, params, loop, gm_code):

@@ -5,6 +5,8 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
+from pll import waveform
+
 
 class FitError(ValueError):
     pass
@@ -166,6 +168,61 @@ def fit_varactor(f, admittance, gate):
         raise FitError(f"varactor fit: off by {np.max(np.abs(result.fun)) * 100:.1f}%")
     c_well, c_var, c_couple, r_gate = np.exp(result.x)
     return {"c_well_f": float(c_well), "c_var_f": float(c_var), "c_couple_f": float(c_couple), "r_gate_ohm": float(r_gate)}
+
+
+# varactor in the oscillating tank
+
+def step_gain(low, high, step, start, stop):
+    """What the loop sees of a vtune step on the oscillating tank, with the gates free.
+
+    low and high are runs that differ only in a vtune step, high's being step volts above low's,
+    each a dict of equal arrays: time, differential (outp - outn), gates (their mean), tank (the
+    outputs' mean) and current (into the wells from vtune). Each run is read over whole cycles of
+    its own between start and stop, so the ripple at the tank's harmonics averages out. Returns
+    the gates' and the tank's shares of the step, the oscillator's gain and the charge per volt
+    that vtune delivered.
+    """
+    if not (math.isfinite(step) and step != 0):
+        raise FitError(f"step gain: the step must be finite and non-zero, not {step!r}")
+    readings = []
+    for run in (low, high):
+        try:
+            time, differential, gates, tank, current = _finite(
+                "step gain", *(run[key] for key in ("time", "differential", "gates", "tank", "current")))
+        except KeyError as missing:
+            raise FitError(f"step gain: a run has no {missing.args[0]}") from None
+        rising = waveform.crossings(time, differential, 0.0, "rise")
+        rising = rising[(rising >= start) & (rising <= stop)]
+        if rising.size < 9:
+            raise FitError(f"step gain: {rising.size} rising crossings between {start:g} and {stop:g} s, 9 needed")
+        charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+        window = rising[0], rising[-1]
+        readings.append(((rising.size - 1) / (window[1] - window[0]), waveform.average(time, gates, *window),
+                         waveform.average(time, tank, *window), waveform.average(time, charge, *window)))
+    (f_low, g_low, t_low, q_low), (f_high, g_high, t_high, q_high) = readings
+    return {"share": float((g_high - g_low) / step), "gain_hz_per_v": float((f_high - f_low) / step),
+            "tank_share": float((t_low - t_high) / step), "load_f": float((q_high - q_low) / step)}
+
+
+def swing_varactor(node, share, load):
+    """The varactor node on the oscillating tank, from the resting fit and a vtune step.
+
+    The step's load and the gates' share set the varactor's capacitance averaged over the swing
+    and tank_share, the share of a vtune change by which the tank's common mode falls and drags
+    the gates down through their coupling. Of the resting fit, the well and the coupling stay.
+    """
+    for name, value in (("share", share), ("load", load)):
+        if not math.isfinite(value):
+            raise FitError(f"swing varactor: the {name} is not finite")
+    if not 0 < share < 1:
+        raise FitError(f"swing varactor: the gates' share must lie between 0 and 1, not {share!r}")
+    c_var = (load - node["c_well_f"]) / (1 - share)
+    if not c_var > 0:
+        raise FitError(f"swing varactor: a load of {load:g} F leaves the varactor no capacitance")
+    tank_share = (c_var - share * (node["c_couple_f"] + c_var)) / node["c_couple_f"]
+    if not -1 < tank_share < 1:
+        raise FitError(f"swing varactor: the tank's common mode would follow vtune by {tank_share:g}")
+    return dict(node, c_var_f=float(c_var), tank_share=float(tank_share))
 
 
 # pump

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from pll import ladder
-from model.params import DIVIDER, REFERENCE_HZ, network
+from model.params import DIVIDER, REFERENCE_HZ, gate_share, network
 
 
 def _tuning(f, params):
@@ -24,7 +24,7 @@ def _tuning(f, params):
 def equivalent_ladder(params, icp, kvco):
     """The ladder of pll.ladder above the doublet: C3 and Kvco with the gates held by their coupling."""
     fil, var = params["filter"], params["varactor"]
-    share = var["c_couple_f"] / (var["c_couple_f"] + var["c_var_f"])
+    share = 1 - gate_share(params)
     return ladder.Loop(icp=icp, r1=fil["r1_ohm"], c1=fil["c1_f"], c2=fil["c2_f"], r3=fil["r3_ohm"],
                        c3=var["c_well_f"] + var["c_var_f"] * share, kvco=kvco * share,
                        divider=DIVIDER, reference_period=1 / REFERENCE_HZ)

@@ -5,7 +5,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import eigh
+from scipy.linalg import eig
 
 from model import kernel
 
@@ -16,7 +16,7 @@ PUMP_CODE_SCALE = (2 / 3, 1.0, 4 / 3, 5 / 3)
 
 SECTIONS = {
     "filter": ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "clamp_ohm"),
-    "varactor": ("c_well_f", "c_var_f", "c_couple_f", "r_gate_ohm"),
+    "varactor": ("c_well_f", "c_var_f", "c_couple_f", "r_gate_ohm", "tank_share"),
     "pump": ("up_a", "down_a", "start"),
     "pfd": ("reset_s", "wide_s"),
     "divider": ("delay_s",),
@@ -41,7 +41,8 @@ def nominal():
         "corner": "nominal",
         "temperature_c": 27.0,
         "filter": {"r1_ohm": 3.9e3, "c1_f": 68e-12, "c2_f": 0.6e-12, "r3_ohm": 500.0, "clamp_ohm": 800.0},
-        "varactor": {"c_well_f": 0.3e-12, "c_var_f": 2.2e-12, "c_couple_f": 13e-12, "r_gate_ohm": 0.25e6},
+        "varactor": {"c_well_f": 0.3e-12, "c_var_f": 2.2e-12, "c_couple_f": 13e-12, "r_gate_ohm": 0.25e6,
+                     "tank_share": 0.0},
         "pump": {"up_a": [240e-6, 0.0, 0.0], "down_a": [240e-6, 0.0, 0.0], "start": []},
         "pfd": {"reset_s": 270e-12, "wide_s": 0.5e-9},
         "divider": {"delay_s": 0.4e-9},
@@ -74,7 +75,7 @@ def validate(params):
                 raise ParameterError(f"{section}.{key} is missing")
     for section in ("filter", "varactor", "pfd", "divider", "bias"):
         for key in SECTIONS[section]:
-            _number(params[section][key], f"{section}.{key}", positive=(key != "c_well_f"))
+            _number(params[section][key], f"{section}.{key}", positive=(key not in ("c_well_f", "tank_share")))
     for key in ("up_a", "down_a"):
         poly = params["pump"][key]
         if not isinstance(poly, list) or len(poly) != 3:
@@ -131,8 +132,9 @@ def network(params, clamp=False):
     """Capacitance and conductance matrices of the filter and varactor nodes.
 
     Nodes: zero (C1), vctrl (C2), vtune (the wells), gate deviation from its bias. The
-    varactor lies between vtune and the gates, which are coupled to the tank (an AC ground
-    here) and biased through the gate resistors.
+    varactor lies between vtune and the gates, which are coupled to the tank and biased
+    through the gate resistors. The tank's common mode falls by tank_share of a vtune change,
+    a source inside the core, so the gates' row is not the transpose of vtune's.
     """
     fil, var = params["filter"], params["varactor"]
     c = np.zeros((4, 4))
@@ -140,7 +142,8 @@ def network(params, clamp=False):
     c[1, 1] = fil["c2_f"]
     c[2, 2] = var["c_well_f"] + var["c_var_f"]
     c[3, 3] = var["c_couple_f"] + var["c_var_f"]
-    c[2, 3] = c[3, 2] = -var["c_var_f"]
+    c[2, 3] = -var["c_var_f"]
+    c[3, 2] = var["tank_share"] * var["c_couple_f"] - var["c_var_f"]
     g = np.zeros((4, 4))
     for a, b, resistance in ((0, 1, fil["r1_ohm"]), (1, 2, fil["r3_ohm"])):
         g[a, a] += 1 / resistance
@@ -158,17 +161,27 @@ def modes(params):
     blocks = []
     for clamp in (False, True):
         c, g = network(params, clamp)
-        weights, vectors = eigh(g, c)          # g v = w c v, with v' c v = 1
+        rates, vectors = eig(-np.linalg.solve(c, g))
+        if np.max(np.abs(rates.imag)) > 1e-9 * np.max(np.abs(rates)) or np.max(np.abs(vectors.imag)) > 1e-9:
+            raise ParameterError("the filter and varactor network has oscillating modes")
+        vectors = vectors.real
+        inverse = np.linalg.inv(vectors)
         block = np.zeros((11, 4))
-        block[0] = -weights
-        block[1] = vectors[1]                  # input current enters at vctrl
-        block[2] = vectors[2] - vectors[3]     # the varactor sees vtune less the gate deviation
+        block[0] = rates.real
+        block[1] = inverse @ np.linalg.solve(c, np.eye(4)[1])   # input current enters at vctrl
+        block[2] = vectors[2] - vectors[3]                      # the varactor sees vtune less the gate deviation
         block[3:7] = vectors
-        block[7:11] = vectors.T @ c
+        block[7:11] = inverse
         blocks.append(block)
     blocks = np.array(blocks)
     blocks[0, 0, np.abs(blocks[0, 0]) < 1e-3] = 0.0   # the integrator's mode
     return blocks
+
+
+def gate_share(params):
+    """Share of a fast vtune change that the gates follow, above their bias pole."""
+    var = params["varactor"]
+    return (var["c_var_f"] - var["tank_share"] * var["c_couple_f"]) / (var["c_couple_f"] + var["c_var_f"])
 
 
 def arrays(params):

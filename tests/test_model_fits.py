@@ -7,7 +7,7 @@ import pytest
 
 from model.fits import (FitError, fit_filter, fit_pump, fit_tank, fit_varactor, pulse_widths, stage_delay,
                         start_shares as fit_start,
-                        tank_value, varactor_response)
+                        step_gain, swing_varactor, tank_value, varactor_response)
 
 ROW = [0.0493, 0.0022, 0.0044, 0.0088, 0.0175, -0.0072, 0.82, 0.28, 0.0015, -0.0006]
 BANDS = [0, 1, 2, 4, 8] + [6] * 9
@@ -121,6 +121,76 @@ def test_varactor_fit_refuses_garbled_data():
         fit_varactor(f, -admittance, gate)
     with pytest.raises(FitError):
         fit_varactor(f[:3], admittance[:3], gate[:3])
+
+
+# varactor in the oscillating tank
+
+STEP = {"at": 12e-9, "size": 0.06, "share": 0.07, "tank_share": 0.065, "load_f": 2.1e-12, "gain_hz_per_v": 900e6}
+
+
+def stepped_run(step, f0=4.0e9):
+    """A made-up oscillating tank whose vtune steps by step volts at 12 ns, sampled every 1 ps."""
+    time = np.arange(0, 40e-9, 1e-12)
+    after = time > STEP["at"]
+    frequency = f0 + after * STEP["gain_hz_per_v"] * step
+    phase = 2 * math.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
+    ripple = np.cos(2 * phase)
+    charge = STEP["load_f"] * step * 0.5 * (1 + np.tanh((time - STEP["at"] - 50e-12) / 20e-12))
+    current = np.gradient(charge, time) + 1e-3 * np.sin(phase)
+    return {"time": time, "differential": 0.8 * np.sin(phase),
+            "gates": 1.15 + STEP["share"] * step * after + 0.05 * ripple,
+            "tank": 0.68 - STEP["tank_share"] * step * after + 0.02 * ripple, "current": current}
+
+
+def test_step_gain_of_a_known_step():
+    print("reading a made-up vtune step against its twin")
+    low, high = stepped_run(-0.03), stepped_run(0.03)
+    gain = step_gain(low, high, 0.06, 20e-9, 40e-9)
+    for key in ("share", "tank_share", "load_f", "gain_hz_per_v"):
+        assert gain[key] == pytest.approx(STEP[key], rel=0.01), key
+
+
+def test_step_gain_in_either_order():
+    low, high = stepped_run(-0.03), stepped_run(0.03)
+    forward = step_gain(low, high, 0.06, 20e-9, 40e-9)
+    backward = step_gain(high, low, -0.06, 20e-9, 40e-9)
+    for key in forward:
+        assert backward[key] == pytest.approx(forward[key], rel=1e-9), key
+
+
+def test_step_gain_refuses_garbled_runs():
+    low, high = stepped_run(-0.03), stepped_run(0.03)
+    with pytest.raises(FitError):
+        step_gain(low, high, 0.0, 20e-9, 40e-9)
+    with pytest.raises(FitError):
+        step_gain(low, {key: value for key, value in high.items() if key != "tank"}, 0.06, 20e-9, 40e-9)
+    with pytest.raises(FitError):
+        step_gain(low, dict(high, gates=high["gates"][:-5]), 0.06, 20e-9, 40e-9)
+    nan = high["gates"].copy()
+    nan[100] = math.nan
+    with pytest.raises(FitError):
+        step_gain(low, dict(high, gates=nan), 0.06, 20e-9, 40e-9)
+    with pytest.raises(FitError):
+        step_gain(low, high, 0.06, 39e-9, 40e-9)
+
+
+def test_swing_varactor_recovers_the_network():
+    print("varactor and tank share from a made-up step")
+    node = {"c_well_f": 0.02e-12, "c_var_f": 2.5e-12, "c_couple_f": 15.7e-12, "r_gate_ohm": 1e6}
+    c_var, tank_share = 2.25e-12, 0.062
+    share = (c_var - tank_share * node["c_couple_f"]) / (node["c_couple_f"] + c_var)
+    load = node["c_well_f"] + c_var * (1 - share)
+    swing = swing_varactor(node, share, load)
+    assert swing["c_var_f"] == pytest.approx(c_var, rel=1e-9)
+    assert swing["tank_share"] == pytest.approx(tank_share, rel=1e-9)
+    assert swing["c_couple_f"] == node["c_couple_f"] and swing["r_gate_ohm"] == node["r_gate_ohm"]
+
+
+def test_swing_varactor_refuses_impossible_steps():
+    node = {"c_well_f": 0.02e-12, "c_var_f": 2.5e-12, "c_couple_f": 15.7e-12, "r_gate_ohm": 1e6}
+    for share, load in ((0.0, 2e-12), (1.0, 2e-12), (0.07, 0.01e-12), (0.07, math.nan), (0.07, 1e-9)):
+        with pytest.raises(FitError):
+            swing_varactor(node, share, load)
 
 
 # pump

@@ -5,12 +5,13 @@ import math
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from model import kernel
 from model.linear import closed_loop, equivalent_ladder, open_loop, unity_gain
 from model.loop import PERIOD, Loop, ModelError, locked, phase_step, temperature_ramp
 from model.noise import integrate
-from model.params import ParameterError, nominal
+from model.params import ParameterError, gate_share, modes, network, nominal
 from pll import ladder
 
 TARGET = 4.0e9
@@ -70,6 +71,39 @@ def test_flat_spectrum_through_the_loop_gives_the_noise_bandwidth():
     expected = flat * natural * (1 + 4 * damping ** 2) / (8 * damping)
     print(f"damping {damping:.2f}, natural {natural / 2 / math.pi / 1e6:.3f} MHz")
     assert integrate(f, flat * np.abs(tracking) ** 2, 1e2, 1e9) == pytest.approx(expected, rel=0.02)
+
+
+def test_tank_common_mode_raises_the_gain_above_the_gate_pole():
+    print("gates' share with the tank's common mode falling against vtune")
+    params = nominal()
+    params["varactor"]["tank_share"] = 0.06
+    var = params["varactor"]
+    share = (var["c_var_f"] - 0.06 * var["c_couple_f"]) / (var["c_couple_f"] + var["c_var_f"])
+    assert gate_share(params) == pytest.approx(share, rel=1e-12)
+    c, g = network(params)
+    gates = np.linalg.solve(2j * math.pi * 100e6 * c + g, np.eye(4)[1])
+    assert gates[3] / gates[2] == pytest.approx(share, rel=1e-3)
+    still = nominal()
+    assert abs(open_loop(3e6, params, 240e-6, 800e6)[0]) > 1.01 * abs(open_loop(3e6, still, 240e-6, 800e6)[0])
+
+
+def test_modes_follow_the_network_with_the_tank_share():
+    print("modal step response against the node equations")
+    params = nominal()
+    params["varactor"]["tank_share"] = 0.06
+    c, g = network(params)
+    block = modes(params)[0]
+    rates, inputs, vectors, inverse = block[0], block[1], block[3:7], block[7:11]
+    start = np.array([0.9, 0.85, 0.84, 0.002])
+    for tau in (1e-9, 50e-9, 2e-6):
+        grow = np.where(rates == 0, tau, np.expm1(rates * tau) / np.where(rates == 0, 1, rates))
+        modal = vectors @ (np.exp(rates * tau) * (inverse @ start) + grow * inputs * 100e-6)
+        # the state with a constant drive, as one exponential of the augmented system
+        augmented = np.zeros((5, 5))
+        augmented[:4, :4] = -np.linalg.solve(c, g)
+        augmented[:4, 4] = np.linalg.solve(c, np.eye(4)[1] * 100e-6)
+        exact = (expm(augmented * tau) @ np.append(start, 1.0))[:4]
+        assert modal == pytest.approx(exact, rel=1e-6, abs=1e-9), tau
 
 
 def test_linear_loop_refuses_garbled_input():

@@ -10,7 +10,7 @@ The filter and the varactor's control node form one linear network with four nod
 
     C dx/dt = -G x + b i
 
-where i is the pump current, plus the clamp's current G_clamp·vmid while the clamp is closed. The generalised eigenproblem G v = w C v is solved once for the clamp open and once for it closed. In modal coordinates z = V'C x each mode decays as exp(-w t), and a constant current over a segment of length τ adds (1 - exp(-w τ))/w times its share. The response over a segment is therefore exact, whatever its length.
+where i is the pump current, plus the clamp's current G_clamp·vmid while the clamp is closed. The gates are coupled to the tank, whose common mode falls by a share m of a vtune change as the amplitude follows vtune, so the gates' row of C carries m·Ccouple - Cvar against vtune while vtune's row carries -Cvar. C is therefore not symmetric, and the eigenproblem of -C⁻¹G is solved once for the clamp open and once for it closed. In modal coordinates z = V⁻¹x each mode moves as exp(λ t), and a constant current over a segment of length τ adds (exp(λ τ) - 1)/λ times its share. The response over a segment is therefore exact, whatever its length.
 
 The varactor sees vtune less the gate deviation, u = x3 - x4. The oscillator frequency follows the fitted table f(band, u, T) and is linearised about u at the start of the segment, again wherever u has moved by more than 2 mV. The oscillator's phase over a segment is then the exact integral of that line over the network's response. An oscillator crossing every 32 cycles schedules an fdiv edge one divider delay later.
 
@@ -34,7 +34,9 @@ Bandwidth is the open-loop unity-gain frequency and phase margin is read there. 
 
     G(s) = Icp·Kvco·H(s)·exp(-sT/2) / (N·s)
 
-where H(s) is the varactor voltage u per ampere into vctrl, solved from (sC + G) x = b, Kvco the table's slope at the lock point with the gates at rest, Icp the mean of the up and down currents there, N = 32 and T the reference period. H(s) holds the doublet of the gate bias resistors with the coupling capacitors: below the doublet the gates stay at their bias and u follows vtune, above it the gates follow vtune by Cvar/(Cvar + Ccouple). The crossing is bracketed by the ladder of `pll.ladder` with C3 and Kvco taken above the doublet, and the doublet's phase is added to that ladder's unwrapped phase.
+where H(s) is the varactor voltage u per ampere into vctrl, solved from (sC + G) x = b, Kvco the table's slope at the lock point with the gates at rest, Icp the mean of the up and down currents there, N = 32 and T the reference period. H(s) holds the doublet of the gate bias resistors with the coupling capacitors: below the doublet the gates stay at their bias and u follows vtune, above it the gates follow vtune by (Cvar - m·Ccouple)/(Cvar + Ccouple). The crossing is bracketed by the ladder of `pll.ladder` with C3 and Kvco taken above the doublet, and the doublet's phase is added to that ladder's unwrapped phase.
+
+The gain above the doublet, Kvco less the gates' share, must agree within 2% with the gain that a vtune step on the oscillating tank gives with the gates free (row loop_gain_step). A share taken from the resting varactor alone would read the gain at tt about 7% low (`doc/notes/model-gate-share.md`).
 
 ## Parameters
 
@@ -44,7 +46,8 @@ The bench writes the parameters of its corner to `model_params.json` in its run 
 |---|---|---|
 | filter r1_ohm, c1_f, c2_f | zero resistor, integrating and ripple capacitors | AC impedance at vctrl with vtune open, fitted |
 | filter r3_ohm, clamp_ohm | series resistor, clamp on resistance | AC impedance with vtune grounded, and with the clamp closed |
-| varactor c_well_f, c_var_f, c_couple_f, r_gate_ohm | both halves together: well capacitance, varactor, coupling capacitors, gate bias resistance | AC admittance at vtune and the gates' share, at the lock voltage, fed by the bias block, fitted as one doublet |
+| varactor c_well_f, c_couple_f, r_gate_ohm | both halves together: well capacitance, coupling capacitors, gate bias resistance | AC admittance at vtune and the gates' share on a resting tank, at the lock voltage, fed by the bias block, fitted as one doublet |
+| varactor c_var_f, tank_share | varactor capacitance averaged over the swing, share m of a vtune change by which the tank's common mode falls | the charge per volt and the gates' share of a ±30 mV vtune step on the oscillating tank at the lock voltage, read 8 to 28 ns after it against the opposite step |
 | pump up_a, down_a | up and down currents, quadratic in vctrl (ascending coefficients) | DC sweep of the pump at code 1 over 0.45 to 1.25 V, fed from the bias block's ibias_cp |
 | pump start | charge of each pulse after the pump's enable, as a share of the settled charge, until within 2% | PFD and pump with fdiv 1 ns late and the enable half a period before the first pulse |
 | pfd reset_s | reset overlap | up and dn widths with ref_in and fdiv on the same edge, PFD loaded by the pump |
@@ -85,6 +88,6 @@ The amplitude is (2/π)·(core + cells·cell)·Rp, followed through a first-orde
 
 ## Running it
 
-Three benches share the block runs' code and each measures what it needs at its corner. `benches/model.py` (bench `model`) finds the Gm code, the band nearest 4.0 GHz and its lock voltage and Kvco from a few oscillator runs, measures the varactor node and the filter by AC and the pump's currents, and prints the linearised loop's bandwidth and phase margin. `benches/plant.py` (bench `plant`) builds the oscillator's tables at -40, 27 and 125 °C and every other block of the model, runs both temperature ramps, and calls `benches/cold_start.py` with the corner's parameters for the lock time. `benches/noise.py` (bench `noise`, at tt) finds the same lock point and linearised loop as the model bench and runs the noise budget of `model/noise.py`. The loop bench (`benches/loop.py`) measures the same blocks after its transistor run, runs the model on its own 1 ns step on the transistor run's band, with the pump enabled half a period before the step as on the transistors, and prints the largest difference between the two error sequences as a share of the step (`model_error_pct`).
+Three benches share the block runs' code and each measures what it needs at its corner. `benches/model.py` (bench `model`) finds the Gm code, the band nearest 4.0 GHz and its lock voltage and Kvco from a few oscillator runs, steps vtune on the oscillating tank there, measures the varactor node and the filter by AC and the pump's currents, and prints the linearised loop's bandwidth and phase margin. `benches/plant.py` (bench `plant`) builds the oscillator's tables at -40, 27 and 125 °C and every other block of the model, runs both temperature ramps, and calls `benches/cold_start.py` with the corner's parameters for the lock time. `benches/noise.py` (bench `noise`, at tt) finds the same lock point and linearised loop as the model bench and runs the noise budget of `model/noise.py`. The loop bench (`benches/loop.py`) measures the same blocks after its transistor run, runs the model on its own 1 ns step on the transistor run's band, with the pump enabled half a period before the step as on the transistors, and prints the largest difference between the two error sequences as a share of the step (`model_error_pct`).
 
 Note that the model holds no device noise, so its errors are those of a noiseless loop. The varactor's gate network is fitted as a single doublet, while the kit's resistor adds a slower tail that the fit averages, within 3% of the admittance.
