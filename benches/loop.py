@@ -65,8 +65,7 @@ SERVO = [
     f"bservo_vctrl 0 xpll.vctrl i = v(servo)*{SERVO_GAIN:g}*(v(vctrl_to)-v(xpll.vctrl))",
 ]
 SET_AMPLITUDE = 0.8
-# Pump code 1 (240 uA): with the measured Kvco of about 770 MHz/V and C3 of about 2.2 pF the exact
-# ladder gives 3.4 MHz and 61 degrees at tt, where code 2 (320 uA) would give 4.4 MHz
+# pump code 1, 186 uA at 1.8 V
 ICP_CODE = 1
 GATES = ("xpll.xvco.xvaractor.gate_p", "xpll.xvco.xvaractor.gate_n")
 VARACTOR_WELLS = ("xpll.xvco.xvaractor.xvar_p.p2", "xpll.xvco.xvaractor.xvar_n.p2")   # inside the kit's model

@@ -157,6 +157,11 @@ The plan was reviewed twice before and during the first build, by reading and ha
      - serious
      - The sequencer waited 128 reference cycles after core_enable before the search's first strobe. A switch in the amplitude amplifier now ties core_bias to fixed_bias while the amplifier is disabled, and the wait is 42 cycles (B3).
      - ``amplitude`` bench from the logic's reset: the search ends on codes 7, 15 and 3 at tt, ss_hot and ff_cold; rows ``amplitude``, ``amplitude_pass`` and ``amplitude_tail_step``.
+   * - S9
+     - The model took the gates' share from a resting tank (13.8% at tt, 7.1% oscillating), so tt crossed at 4.0 MHz, over 3.9.
+     - serious
+     - Share from a vtune step on the oscillating tank. Pump current cut by 22%.
+     - ``model`` rows ``bandwidth``, ``loop_gain_step``.
    * - L1
      - On the extracted core, band 8 ran above band 7 at tt, because the MSB's switch, doubled for Q at the search band, and its plates' capacitance to the substrate took more than one LSB step from the MSB's weight.
      - blocking

@@ -11,7 +11,7 @@ from model import kernel
 
 REFERENCE_HZ = 125e6
 DIVIDER = 32
-# pump codes 0 to 3 give 160, 240, 320 and 400 uA; the pump is measured at code 1 and scaled
+# pump codes 0 to 3 give 124, 186, 248 and 310 uA; the pump is measured at code 1 and scaled
 PUMP_CODE_SCALE = (2 / 3, 1.0, 4 / 3, 5 / 3)
 
 SECTIONS = {
@@ -43,7 +43,7 @@ def nominal():
         "filter": {"r1_ohm": 3.9e3, "c1_f": 68e-12, "c2_f": 0.6e-12, "r3_ohm": 500.0, "clamp_ohm": 800.0},
         "varactor": {"c_well_f": 0.3e-12, "c_var_f": 2.2e-12, "c_couple_f": 13e-12, "r_gate_ohm": 0.25e6,
                      "tank_share": 0.0},
-        "pump": {"up_a": [240e-6, 0.0, 0.0], "down_a": [240e-6, 0.0, 0.0], "start": []},
+        "pump": {"up_a": [186e-6, 0.0, 0.0], "down_a": [186e-6, 0.0, 0.0], "start": []},
         "pfd": {"reset_s": 270e-12, "wide_s": 0.5e-9},
         "divider": {"delay_s": 0.4e-9},
         "oscillator": {"temperatures_c": [-40.0, 27.0, 125.0], "rows": rows},

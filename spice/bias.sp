@@ -181,9 +181,9 @@ xcpin1 cpx cpr cpt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 
 xcpin2 cpg vmid cpt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input on vmid
 xcpld1 cpx cpx vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xcpld2 cpg cpx vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xcppass cpr cpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA pass device, Vsd matches the output's
-xcpres cpr vss vss sky130_fd_pr__res_high_po w=1.41 l=183.05 $ 42.5 kOhm, 20 uA from vmid
+xcppass cpr cpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 15.5 uA pass device, Vsd matches the output's
+xcpres cpr vss vss sky130_fd_pr__res_high_po w=1.41 l=236.55 $ 54.8 kOhm, 15.5 uA from vmid, for 186 uA at code 1
 xcpcomp cpg vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF dominant pole
-xcpout ibias_cp cpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA out, no cascode so its Vsd matches the pass device
+xcpout ibias_cp cpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 15.5 uA out, no cascode so its Vsd matches the pass device
 cw_cpr cpr vss 5f $ wire estimate
 .ends bias

@@ -21,24 +21,24 @@ xc1invp c1n c1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 * NMOS reference, low-voltage cascode
 xnrefsw nrefx vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the segment switches' drop
-xnref nrefs nh nrefx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ unit, 20 uA near weak inversion
+xnref nrefs nh nrefx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ unit, 15.5 uA near weak inversion
 xnrefc nh ibias nrefs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ unit cascode
-xnrefr ibias nh vss sky130_fd_pr__res_high_po w=1.41 l=42.15 $ 10 kOhm, cascode gate 0.2 V above the source gate
+xnrefr ibias nh vss sky130_fd_pr__res_high_po w=1.41 l=54.75 $ 12.9 kOhm, cascode gate 0.2 V above the source gate
 cw_ng ibias vss 5f $ wire estimate
 cw_nh nh vss 5f $ wire estimate
 
 * PMOS reference fed by one NMOS unit
 xnpsw npx vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on
-xnps nps nh npx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 20 uA into the PMOS reference
+xnps nps nh npx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 15.5 uA into the PMOS reference
 xnpc pg ibias nps vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode
-xprefr ph pg vss sky130_fd_pr__res_high_po w=1.41 l=42.15 $ 10 kOhm, cascode gate 0.2 V below the source gate
+xprefr ph pg vss sky130_fd_pr__res_high_po w=1.41 l=54.75 $ 12.9 kOhm, cascode gate 0.2 V below the source gate
 xprefc ph pg prefs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit cascode
-xpref prefs ph prefx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit, 20 uA, long for output resistance; standard PMOS needs 1.1 V of Vsg here
+xpref prefs ph prefx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit, 15.5 uA, long for output resistance; standard PMOS needs 1.1 V of Vsg here
 xprefsw prefx vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the segment switches' drop
 cw_pg pg vss 5f $ wire estimate
 cw_ph ph vss 5f $ wire estimate
 
-* down current: 160 uA always, 80 uA on code0, 160 uA on code1
+* down current: 124 uA always, 62 uA on code0, 124 uA on code1
 xdnasw dnax enn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ eight unit switches, fingers as the reference's
 xdna dnas nh dnax vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ eight units
 xdnac nout ibias dnas vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ eight unit cascodes
@@ -78,13 +78,13 @@ cw_upv upv vss 3f $ wire estimate
 cw_dnv dnv vss 3f $ wire estimate
 
 * replica buffer holds dummy at vctrl
-xbuft buft ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail
+xbuft buft ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA tail
 xbufi1 bufm dummy buft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ weak inversion keeps the input range up to about 1.2 V at 1.71 V
 xbufi2 bufo vctrl buft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched pair
 xbufl1 bufm bufm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xbufl2 bufo bufm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xbufcs dummy bufo vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 60 uA at the load's current density
-xbufsrc dummy ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ three units, 60 uA; sources at most this into dummy
+xbufcs dummy bufo vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 46 uA at the load's current density
+xbufsrc dummy ph vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ three units, 46 uA; sources at most this into dummy
 xbufcc bufo dummy sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF Miller capacitor
 xbufcl dummy vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF holds dummy while the buffer slews
 cw_dummy dummy vss 5f $ wire estimate

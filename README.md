@@ -32,7 +32,7 @@ Each block is one hand-written subcircuit in `spice/`. `spice/vco.sp` and `spice
 | Cell | Ports | Function |
 |---|---|---|
 | pfd | ref_in fdiv up upb dn dnb wide wide_clear vdd vss | NAND phase-frequency detector with a set-dominant sticky latch for pulses over 0.5 ns, reset overlap near 135 ps at tt |
-| charge_pump | up upb dn dnb vctrl icp_code1 icp_code0 enable ibias vdd vss | current steering with a replica buffer, 160 to 400 µA (code 1, 240 µA, in use), output opened while enable is low |
+| charge_pump | up upb dn dnb vctrl icp_code1 icp_code0 enable ibias vdd vss | current steering with a replica buffer, 124 to 310 µA (code 1, 186 µA, in use), output opened while enable is low |
 | loop_filter | vctrl vtune clamp vmid vdd vss | R1 3.9 kΩ, C1 68 pF, C2 0.6 pF, R3 500 Ω, clamp to the buffered vmid |
 | coil | outp outn ct vss | 1.5 nH differential pi model with centre tap |
 | varactor | outp outn vtune vbias_var precharge vdd vss | cap_var_lvt pair, wells on vtune, gates AC-coupled and biased from vbias_var through 0.5 MΩ, precharged while the core is off |
@@ -158,7 +158,7 @@ With the kit's mismatch on every device, vcore spreads over ±65 mV in the ampli
 
 The oscillator's rows moved with the drawing: the top of the range fell by about 7% on the first extraction, so the fixed capacitor was cut (see the drawn core's section and `doc/notes/`), after which the bands span 3.38 to 4.57 GHz against 3.32 to 4.54 GHz on the schematic. The amplitude amplifier was redesigned for a low input offset (`doc/notes/amplitude-amplifier-offset.md`), which brought the fifteen amplitude samples from up to +20.7% to within ±10%; what is left of the spread is the peak detector's. CI's wall time was cut without easing a check (`doc/notes/ci-wall-time.md`), and every run of the loop's deck keeps only the vectors that it writes, since four 100-cycle runs of over 4 GB each ran the machine out of memory (`doc/notes/loop-memory.md`).
 
-The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and the model puts the bandwidth at 2.9 to 3.3 MHz at pump code 1 at ss_hot and ff_cold. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode, and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 10 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
+The oscillator's gain at the lock point is 691 to 993 MHz/V over the corners on the extracted core, well above the plan's 500 MHz/V, because the varactor was enlarged by a fifth and its gates biased 0.3 V above vmid for the tuning rows. Icp·R1 is held by the reference, and pump code 1 (186 µA at tt) puts the loop's crossing near 3.2 MHz at tt, with the signed-off corners and the corner crossings 8% or more inside the bandwidth row's limits in the model bench's runs of `doc/notes/model-gate-share.md`. The model takes the oscillator's gain above the gates' bias pole from a vtune step on the oscillating tank, where the tank's common mode moves against vtune and the gates follow less of the step than on a resting tank. The largest share of the random-jitter estimate is the bias block's noise that the core's tail mirrors onto the tank's common mode, and it also sets the oscillator's phase noise at 1 MHz, which misses the stretch row by 10 dB. The sinks' gate is filtered at 160 kHz, which brought the estimate down from 1.73 ps. The noise budget and its figures by source are in `doc/notes/noise-budget.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -270,7 +270,7 @@ In this run the amplitude amplifier is held at its hand-over state (enable low),
 
 ## The model, the noise budget and the logic bench
 
-The phase-domain model (`model/`, described in `doc/model.md`) steps the loop once per reference cycle with numba. Its rows are spread over three short benches, so that a planted fault reruns little. `benches/model.py` finds the lock point from a few oscillator runs at the corner, measures the varactor node and the filter by AC and the pump's currents, and prints the linearised loop's bandwidth and phase margin. `benches/plant.py` measures every block of the model (the oscillator over band, vtune and -40, 27 and 125 °C, the varactor node, the pump, the PFD's overlap, the dividers' delay), then prints the slips of the two 2 °C/ms temperature ramps and the cold start's lock time. The cold start closes `pll_ctrl` around the model's plant in cocotb and Icarus. `benches/noise.py` runs at tt the noise budget (`model/noise.py`, described in `doc/notes/noise-budget.md`), which gives the random jitter and the oscillator's phase noise as estimates from .noise and impulse sensitivity.
+The phase-domain model (`model/`, described in `doc/model.md`) steps the loop once per reference cycle with numba. Its rows are spread over three short benches, so that a planted fault reruns little. `benches/model.py` finds the lock point from a few oscillator runs at the corner, steps vtune there on the oscillating tank for the share of a fast vtune change that the varactor's gates follow, measures the varactor node and the filter by AC and the pump's currents, and prints the linearised loop's bandwidth and phase margin. `benches/plant.py` measures every block of the model (the oscillator over band, vtune and -40, 27 and 125 °C, the varactor node, the pump, the PFD's overlap, the dividers' delay), then prints the slips of the two 2 °C/ms temperature ramps and the cold start's lock time. The cold start closes `pll_ctrl` around the model's plant in cocotb and Icarus. `benches/noise.py` runs at tt the noise budget (`model/noise.py`, described in `doc/notes/noise-budget.md`), which gives the random jitter and the oscillator's phase noise as estimates from .noise and impulse sensitivity.
 
 The logic bench (`benches/logic.py`) closes `pll_ctrl` around the same plant with the typical parameter set in `tests/cases/model_tt.json`, which `benches/plant.py --write-case` generates at tt. Its nine cases are listed in `doc/logic.md`.
 

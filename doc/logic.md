@@ -84,7 +84,7 @@ Every register is 16 bits wide. Writes take effect at the rising edge that sampl
 | | | 3:0 | 8 | band code |
 | 2 | Gm override | 4 | 0 | Gm override enable, which also skips the Gm search |
 | | | 3:0 | 0 | gm_en pattern |
-| 3 | charge pump | 1:0 | 1 | icp_code: 160, 240, 320 or 400 µA |
+| 3 | charge pump | 1:0 | 1 | icp_code: 124, 186, 248 or 310 µA |
 | 4 | lock detector | 4:0 | 16 | count window in reference cycles, fixed |
 | | | 9:5 | 16 | good cycles to assert lock, fixed |
 | | | 12:10 | 4 | wide cycles for a loss of lock, fixed |

@@ -59,7 +59,7 @@ The bench writes the parameters of its corner to `model_params.json` in its run 
 | amplitude set_v, check_fraction, loop_hz, core_min_a, core_max_a, detector_s | 800 mV, 90%, 1 MHz, 1.5 and 4.5 mA, 10 ns | design values of the amplitude loop and detector |
 | bias vmid_v, vdd_v, ref_good_s | 0.85 V, the corner's supply, 5 µs | design values |
 
-Pump codes other than 1 scale the measured currents by 160, 320 and 400 over 240 µA. The filter, pump, PFD and divider are measured at the corner's temperature only, and the ramps hold them there.
+Pump codes other than 1 scale the measured currents by 124, 248 and 310 over 186 µA. The filter, pump, PFD and divider are measured at the corner's temperature only, and the ramps hold them there.
 
 ## Plant
 
