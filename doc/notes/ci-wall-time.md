@@ -59,3 +59,5 @@ The next cuts went after the amplitude samples, the loop's preset and the short 
 - The detector on the tank presets its hold nodes and the varactor gates from two short runs with the amplitude amplifier disabled, and its measured runs last 150 ns instead of 300 ns (`doc/notes/peak_detector-settling-preset.md`).
 
 The clean-clone run of 97748d8 ended in 3,971 s with 466.7 CPU-minutes: the spec check 3,739 s and the four faults 201 s. The amplitude samples took 11.3 to 13.7 CPU-minutes each (18 to 19 before), the loop 32.8 to 38.8 a corner (44.7 to 49.9), detector_tank 14.3 to 15.4 a corner (21 to 27), and the PFD's group 5.8 to 6.9 (13.7 to 16.0). That run gave SIGNOFF FAIL on one row, amplitude_core_start, whose pending line was not under the key that signoff reads; every other row and fault passed.
+
+The vtune step on the oscillating tank (`doc/notes/model-gate-share.md`) adds two 40 ns oscillator runs to the model, plant, noise and loop benches at each corner. The clean-clone run of c2e84fc, with the step and the pump's lower current, ended in 3,890 s with 458.1 CPU-minutes: the spec check 3,668 s and the four faults 177 s. The model bench took 2.2 to 2.4 CPU-minutes a corner (1.4 to 1.7 in the run of 97748d8), the plant 8.2 to 9.7 (7.9 to 8.7) and the loop 36.9 to 40.6 (32.8 to 38.8), where the 100-cycle runs alone, which the step does not touch, took 24.9 to 27.7 against 21.4 to 26.7 with the same step counts within 0.1%. The amplitude samples took 10.8 to 12.6 each. No cut pays for the step yet, and the benches over budget stand in `signoff/pending`.
