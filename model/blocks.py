@@ -367,8 +367,9 @@ def stepped_gain(runs, band, vtune, gm_code):
     """The gates' share of a vtune step and the gain with the gates free, on the oscillating tank.
 
     Two runs start alike at vtune, preset as the nearest settled run, and step vtune down and up
-    by half of STEP_SIZE. The varactor then sees vtune less the gates' share, which in the
-    oscillating tank follows the C-V curve averaged over the swing, not its resting value.
+    by half of STEP_SIZE. The varactor then sees vtune less the gates' share, which on the
+    oscillating tank is smaller than at rest, because the tank's common mode moves against vtune
+    and drags the gates through their coupling.
     """
     corner = runs.corner
     temperature = corner["temp"]
@@ -750,8 +751,8 @@ def measure(corner, log=print, every_temperature=True, runs=None):
     log(f"  band {band} locks at {vtune:.4f} V at {corner['temp']:g} C", flush=True)
 
     resting = varactor_node(corner, vtune)
-    step = stepped_gain(runs or Oscillator(corner, log), band, vtune, gm_code)
-    params["varactor"] = fits.swing_varactor(resting, step["share"], step["load_f"])
+    stepped = stepped_gain(runs or Oscillator(corner, log), band, vtune, gm_code)
+    params["varactor"] = fits.swing_varactor(resting, stepped["share"], stepped["load_f"])
     params["filter"] = loop_filter(corner, vtune)
     pump_figures = pump(corner)
     step = PFD_STEP if runs is None else PLANT_STEP
@@ -769,7 +770,7 @@ def measure(corner, log=print, every_temperature=True, runs=None):
     params["bias"] = {"vmid_v": VMID, "vdd_v": corner["vdd"], "ref_good_s": 5e-6}
     validate(params)
     figures = {"band": band, "vtune_v": vtune, "gm_code": gm_code, "tanks": tanks, "pump": pump_figures, "pfd": pfd_figures,
-               "dividers": divider_figures, "step": step, "resting_varactor": resting}
+               "dividers": divider_figures, "step": stepped, "resting_varactor": resting}
     return params, figures
 
 
