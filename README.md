@@ -177,7 +177,7 @@ The plot shows the estimated phase noise at the oscillator by source at tt, clos
 
 ## CI time
 
-`.ci/run` takes about 65 minutes on this machine's 8 cores, and its runs fill every core, so its time is about its CPU minutes over eight. The table gives the CPU minutes of the tools' own processes (ngspice, vvp, yosys, openroad, magic, netgen, klayout) by bench and corner in the clean-clone run of c2e84fc on 2026-12-25, summed from the report of the project's CPU profiler over that run, against each bench's budget in the architecture's CI budget. It ended in 3,890 s with 458.1 CPU minutes in all: 3,668 s for the IP's spec check, 177 s for its four faults, and under a minute for pytest and the drawn core's build before them. Python around the tools (the numba model, cocotb) is not counted, and a run shorter than the profiler's 10 s sampling reads low, so the PFD's decks and the dividers' benches read near zero.
+`.ci/run` took 65 and 70 minutes in two clean-clone runs of this version on this machine's 8 cores (c2e84fc, and 07e613d beside a copy of the locked limits, with the same decks and figures), and its runs fill every core, so its time is about its CPU minutes over eight. The table gives the CPU minutes of the tools' own processes (ngspice, vvp, yosys, openroad, magic, netgen, klayout) by bench and corner in the clean-clone run of c2e84fc on 2026-12-25, summed from the report of the project's CPU profiler over that run, against each bench's budget in the architecture's CI budget. It ended in 3,890 s with 458.1 CPU minutes in all: 3,668 s for the IP's spec check, 177 s for its four faults, and under a minute for pytest and the drawn core's build before them. Python around the tools (the numba model, cocotb) is not counted, and a run shorter than the profiler's 10 s sampling reads low, so the PFD's decks and the dividers' benches read near zero.
 
 | Bench | tt | ss_hot | ff_cold | Budget | Within |
 |---|---|---|---|---|---|

@@ -60,4 +60,4 @@ The next cuts went after the amplitude samples, the loop's preset and the short 
 
 The clean-clone run of 97748d8 ended in 3,971 s with 466.7 CPU-minutes: the spec check 3,739 s and the four faults 201 s. The amplitude samples took 11.3 to 13.7 CPU-minutes each (18 to 19 before), the loop 32.8 to 38.8 a corner (44.7 to 49.9), detector_tank 14.3 to 15.4 a corner (21 to 27), and the PFD's group 5.8 to 6.9 (13.7 to 16.0). That run gave SIGNOFF FAIL on one row, amplitude_core_start, whose pending line was not under the key that signoff reads; every other row and fault passed.
 
-The vtune step on the oscillating tank (`doc/notes/model-gate-share.md`) adds two 40 ns oscillator runs to the model, plant, noise and loop benches at each corner. The clean-clone run of c2e84fc, with the step and the pump's lower current, ended in 3,890 s with 458.1 CPU-minutes: the spec check 3,668 s and the four faults 177 s. The model bench took 2.2 to 2.4 CPU-minutes a corner (1.4 to 1.7 in the run of 97748d8), the plant 8.2 to 9.7 (7.9 to 8.7) and the loop 36.9 to 40.6 (32.8 to 38.8), where the 100-cycle runs alone, which the step does not touch, took 24.9 to 27.7 against 21.4 to 26.7 with the same step counts within 0.1%. The amplitude samples took 10.8 to 12.6 each. No cut pays for the step yet, and the benches over budget stand in `signoff/pending`.
+The vtune step on the oscillating tank (`doc/notes/model-gate-share.md`) adds two 40 ns oscillator runs to the model, plant, noise and loop benches at each corner. The clean-clone run of c2e84fc, with the step and the pump's lower current, ended in 3,890 s with 458.1 CPU-minutes: the spec check 3,668 s and the four faults 177 s. The model bench took 2.2 to 2.4 CPU-minutes a corner (1.4 to 1.7 in the run of 97748d8), the plant 8.2 to 9.7 (7.9 to 8.7) and the loop 36.9 to 40.6 (32.8 to 38.8), where the 100-cycle runs alone, which the step does not touch, took 24.9 to 27.7 against 21.4 to 26.7 with the same step counts within 0.1%. The amplitude samples took 10.8 to 12.6 each. No cut pays for the step yet, and the benches over budget stand in `signoff/pending`. The clean-clone run of 07e613d, beside a copy of the locked limits so that signoff compared them, ended in 4,217 s with 492.6 CPU-minutes (the spec check 3,946 s, the faults 238 s). Its figures and the loop's step counts were those of c2e84fc, but its amplitude samples took 13.7 to 16.1 CPU-minutes on the same decks, so the machine's speed moved by about a quarter between the two runs.
