@@ -25,7 +25,7 @@ def main():
     report("kvco_free_mhz_per_v", loop["kvco_free_hz_per_v"] / 1e6,
            "vtune step of 60 mV about the lock voltage on the oscillating tank, gates free, read 8 to 28 ns after it")
     report("kvco_loop_mhz_per_v", loop["kvco_loop_hz_per_v"] / 1e6,
-           "the model's gain above the gates' pole: Kvco less the gates' share of the step")
+           "the model's gain above the gates' pole: Kvco less the share that its node network gives the gates")
     report("step_gain_error_pct", 100 * (loop["kvco_loop_hz_per_v"] / loop["kvco_free_hz_per_v"] - 1),
            "the model's gain above the gates' pole against the stepped oscillator's")
     report("gate_share_pct", 100 * loop["gate_share"], "share of the vtune step that the gates follow, oscillating tank")

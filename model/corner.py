@@ -10,7 +10,7 @@ import numpy as np
 
 from model import blocks, linear
 from model.loop import RAMP_HIGH, RAMP_LOW, Loop, temperature_ramp
-from model.params import save_params
+from model.params import gate_share, save_params
 
 ROOT = Path(__file__).resolve().parents[1]
 COLD_START = ROOT / "benches" / "cold_start.py"
@@ -57,7 +57,7 @@ def small_signal(corner, log=print):
     gains = {"gate_share": point["step"]["share"],
              "gate_share_resting": resting["c_var_f"] / (resting["c_var_f"] + resting["c_couple_f"]),
              "kvco_free_hz_per_v": point["step"]["gain_hz_per_v"],
-             "kvco_loop_hz_per_v": point["kvco_hz_per_v"] * (1 - point["step"]["share"])}
+             "kvco_loop_hz_per_v": point["kvco_hz_per_v"] * (1 - gate_share(params))}
     return params, dict(point, icp_a=icp, bandwidth_hz=bandwidth, margin_deg=margin, **gains)
 
 

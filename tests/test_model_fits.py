@@ -8,6 +8,7 @@ import pytest
 from model.fits import (FitError, fit_filter, fit_pump, fit_tank, fit_varactor, pulse_widths, stage_delay,
                         start_shares as fit_start,
                         step_gain, swing_varactor, tank_value, varactor_response)
+from model.params import gate_share
 
 ROW = [0.0493, 0.0022, 0.0044, 0.0088, 0.0175, -0.0072, 0.82, 0.28, 0.0015, -0.0006]
 BANDS = [0, 1, 2, 4, 8] + [6] * 9
@@ -184,6 +185,7 @@ def test_swing_varactor_recovers_the_network():
     assert swing["c_var_f"] == pytest.approx(c_var, rel=1e-9)
     assert swing["tank_share"] == pytest.approx(tank_share, rel=1e-9)
     assert swing["c_couple_f"] == node["c_couple_f"] and swing["r_gate_ohm"] == node["r_gate_ohm"]
+    assert gate_share({"varactor": swing}) == pytest.approx(share, rel=1e-9)
 
 
 def test_swing_varactor_refuses_impossible_steps():
